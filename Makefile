@@ -1,0 +1,55 @@
+# geode-vref: the reference at typical by default, one bench with make bench, everything with make test.
+PYTHON ?= python3
+BENCHES := dc trim noise iq psrr startup loop function
+BENCH ?= dc
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 8
+
+.PHONY: all figures bench op test pytest rebuild signoff pending plots clean
+.DEFAULT_GOAL := all
+
+include mk/flicker.mk
+
+all: figures
+
+# REFERENCE AT TYPICAL
+figures:
+	@for bench in $(BENCHES); do $(PYTHON) tools/bench.py $$bench --corner tt || exit 1; done
+
+# ONE BENCH AT ONE CORNER
+bench:
+	$(PYTHON) tools/bench.py $(BENCH) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) $(if $(MODE),--mode $(MODE))
+
+# OPERATING POINT FOR THE SIZING
+op: build/op/tt.txt
+
+build/op/tt.txt: bench/op.sp bench/pins.spice $(wildcard circuit/*.spice) tools/bench.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/bench.py op --corner tt --mode lp --plain > $@.tmp && mv $@.tmp $@
+
+# FROM SOURCE
+# The sizes are rebuilt beside the committed copy, and signoff's rebuilt check holds the two equal.
+rebuild: build/op/tt.txt $(FLICKER_SIZE_TABLES)
+	@mkdir -p build/size
+	$(PYTHON) -m flicker size --mode lp --op build/op/tt.txt --pair build/tables/pmos_L4u.csv \
+		--mirror build/tables/nmos_L4u.csv --out build/size/amp_sizes.spice
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rebuild
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: rebuild
+	@status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+* SUPPLY
+* A 10 us ramp by default; benches move tramp, and tdip for a dip to vdip lasting 50 us.
+.param vdd=3.3 tramp=10u tdip=1 vdip=0.5
+VSUP SUP 0 dc {vdd} ac 1 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+2u} {vdip} {tdip+52u} {vdip} {tdip+54u} {vdd})
+RSUP SUP VDD 2
+
+* CONTROL PINS
+* LP follows the supply, as the level shifter that drives it does, and switches with 100 ns edges.
+.param lp=1 tlp1=1 tlp2=2 b3=1 b2=0 b1=0 b0=0
+VLPC LPC 0 dc {lp} pwl(0 {lp} {tlp1} {lp} {tlp1+100n} {1-lp} {tlp2} {1-lp} {tlp2+100n} {lp})
+BLP LPS 0 V = v(SUP)*v(LPC)
+RLP LPS LP 1k
+VTRIM3 T3S 0 {vdd*b3}
+RTRIM3 T3S TRIM3 1k
+VTRIM2 T2S 0 {vdd*b2}
+RTRIM2 T2S TRIM2 1k
+VTRIM1 T1S 0 {vdd*b1}
+RTRIM1 T1S TRIM1 1k
+VTRIM0 T0S 0 {vdd*b0}
+RTRIM0 T0S TRIM0 1k
+
+* REFERENCE
+XDUT VDD 0 VREF LP TRIM3 TRIM2 TRIM1 TRIM0 vref
+CLOAD VREF 0 10p
+
+* A guess for the operating point only; the benches void any run that does not end in the running reference.
+.nodeset v(vref)=1.2 v(xdut.xcore.vb)=1.04 v(xdut.xcore.e)=0.43 v(xdut.xcore.e2)=0.48
++ v(xdut.xcore.c1)=1.07 v(xdut.xcore.c2)=1.07 v(xdut.xcore.s)=1.4 v(xdut.vcas)=2.4 v(xdut.tail)=1.7
++ v(xdut.outa)=0.49 v(xdut.outb)=0.54 v(xdut.kick)=0.5 v(xdut.ibt)={vdd-0.75} v(xdut.ibo)={vdd-0.75}
++ v(xdut.sense)={vdd-0.95} v(xdut.xstart.run)={vdd} v(xdut.xstart.enable)=0 v(xdut.xstart.kickn)={vdd}
++ v(xdut.xbias.pg)={vdd-0.62}

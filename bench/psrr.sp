@@ -1,0 +1,34 @@
+* geode-vref psrr bench
+.include circuit/vref.spice
+.include bench/pins.spice
+.options method=gear reltol=1e-4
+
+.control
+set modes = ( 1 0 )
+if $?bench_modes
+  set modes = ( $bench_modes )
+end
+foreach mode $modes
+  alterparam lp = $mode
+  reset
+  op
+  let vref_v = v(vref)
+  let kick_na = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]))*1e9
+  echo "vref_v = $&vref_v"
+  echo "kick_na = $&kick_na"
+  if abs(vref_v - 1.2) gt 0.024 or kick_na gt 50
+    echo "Error: the operating point is not the running reference, so this run is void"
+  end
+
+  * VSUP carries ac 1, so the rejection is the inverse of the gain to VREF.
+  ac lin 1 100 100
+  let db100 = -db(v(vref))
+  if $mode = 1
+    echo "lp_db = $&db100"
+  else
+    echo "fast_db = $&db100"
+  end
+  setplot const
+end
+.endc
+.end

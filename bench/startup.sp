@@ -1,0 +1,82 @@
+* geode-vref startup bench
+.include circuit/vref.spice
+.include bench/pins.spice
+.options method=gear reltol=1e-4
+
+.control
+* Cases 1 and 2 are the rows' 10 us ramps in low-power and fast mode. Cases 3 to 6 are low-power cases
+* that the start-up must also survive: an input offset of +3 and -3 mV, a 10 ms ramp, and a dip to 0.5 V
+* for 50 us at 500 us.
+set cases = ( 1 2 3 4 5 6 )
+if $?bench_modes
+  if $bench_modes = 0
+    set cases = ( 2 )
+  else
+    set cases = ( 1 3 4 5 6 )
+  end
+end
+foreach case $cases
+  set offset = 0
+  set start = 0
+  set stop = 1000u
+  set step = 1u
+  alterparam lp = 1
+  alterparam tramp = 10u
+  alterparam tdip = 1
+  if $case = 2
+    alterparam lp = 0
+    set stop = 200u
+  end
+  if $case = 3
+    set offset = 3m
+  end
+  if $case = 4
+    set offset = -3m
+  end
+  if $case = 5
+    alterparam tramp = 10m
+    set start = 10m
+    set stop = 11m
+    set step = 10u
+  end
+  if $case = 6
+    alterparam tdip = 500u
+    set start = 554u
+    set stop = 1500u
+  end
+  reset
+  alter @n.xdut.xcore.xmpb.nsg13_hv_pmos[delvto] = $offset
+  tran 0.2u $stop 0 $step uic
+
+  * Settled is the value at the end, held to 1.200 V +-2%; the time counts from the ramp or the dip.
+  let vout = v(vref)
+  let final = vout[length(vout) - 1]
+  let outside = abs(vout - final) gt 0.005*final
+  let settle = vecmax(outside*(time - $start))*1e6
+  let settle = abs(settle)
+  echo "settled_v = $&final"
+  if abs(final - 1.2) gt 0.024
+    echo "Error: in case $case VREF settles at $&final V, outside 1.200 V +-2%, so this run is void"
+  end
+  if $case = 1
+    echo "lp_us = $&settle"
+  end
+  if $case = 2
+    echo "fast_us = $&settle"
+  end
+  if $case = 3
+    echo "offset_pos_us = $&settle"
+  end
+  if $case = 4
+    echo "offset_neg_us = $&settle"
+  end
+  if $case = 5
+    echo "slow_ramp_us = $&settle"
+  end
+  if $case = 6
+    echo "dip_us = $&settle"
+  end
+  setplot const
+end
+.endc
+.end

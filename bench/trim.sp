@@ -1,0 +1,77 @@
+* geode-vref trim bench
+.include circuit/vref.spice
+.include bench/pins.spice
+.options method=gear reltol=1e-4
+
+.control
+save v(vref) v(sup) @n.xdut.xstart.xkickb.nsg13_hv_pmos[ids] @n.xdut.xstart.xkicko.nsg13_hv_nmos[ids] @n.xdut.xstart.xkickv.nsg13_hv_pmos[ids] @n.xdut.xstart.xthr.nsg13_hv_nmos[ids]
+op
+let supply = v(sup)
+set supply = "$&supply"
+set best_ppm = 1e9
+set best_code = -1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit3 = floor($code/8)
+  let bit2 = floor($code/4) - 2*floor($code/8)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit0 = $code - 2*floor($code/2)
+  let high3 = bit3*$supply
+  let high2 = bit2*$supply
+  let high1 = bit1*$supply
+  let high0 = bit0*$supply
+  alter vtrim3 dc = $&high3
+  alter vtrim2 dc = $&high2
+  alter vtrim1 dc = $&high1
+  alter vtrim0 dc = $&high0
+
+  * 13 temperatures, each sweep from 27 C, where the operating point is found most easily
+  dc temp 27 -40 -11.16666
+  let vout = v(vref)
+  let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]))*1e9
+  let cold_max = vecmax(vout)
+  let cold_min = vecmin(vout)
+  let cold_mean = mean(vout)
+  let cold_kick = vecmax(kick)
+  set cold_max = "$&cold_max"
+  set cold_min = "$&cold_min"
+  set cold_mean = "$&cold_mean"
+  set cold_kick = "$&cold_kick"
+  dc temp 27 85 9.66666
+  let vout = v(vref)
+  let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]))*1e9
+  let vref27 = vout[0]
+  let high = vecmax(vout)
+  if $cold_max gt high
+    let high = $cold_max
+  end
+  let low = vecmin(vout)
+  if $cold_min lt low
+    let low = $cold_min
+  end
+  let box = (high - low)/((7*mean(vout) + 7*$cold_mean - vref27)/13)/125*1e6
+  if low lt 1.14 or high gt 1.26 or vecmax(kick) gt 50 or $cold_kick gt 50
+    echo "Error: code $code leaves the running reference in the sweep, so this run is void"
+  end
+  if $code = 0
+    set vref_low = "$&vref27"
+  end
+  if $code = 15
+    set vref_high = "$&vref27"
+  end
+  if box lt $best_ppm
+    set best_ppm = "$&box"
+    set best_code = $code
+  end
+end
+
+let range = ($vref_high - $vref_low)*1000
+let end_code = 0
+if $best_code = 0 or $best_code = 15
+  let end_code = 1
+end
+echo "tc_ppm = $best_ppm"
+echo "code = $best_code"
+echo "range_mv = $&range"
+echo "end_code = $&end_code"
+.endc
+.end

@@ -1,0 +1,65 @@
+.subckt vref_bias VDD VSS LP IBT IBO VCAS KICK
+
+* KICK is the gate and drain of the diode xn1. It sits at 0 V in the
+* zero-current state, and the start-up cell senses and lifts it there.
+* The sinks mirror xn5, which copies the xn2 branch, because a kick into
+* KICK inflates the xn1 branch many times but xn2 only logarithmically.
+* Junction areas and perimeters are left at zero so that the kit
+* subcircuit computes them from w and ng.
+
+* BETA MULTIPLIER
+xp3 PG PG VDD VDD sg13_hv_pmos w=8u l=4u ng=1      ; weak inversion at 50 nA, long for mirror accuracy
+xp4 KICK PG VDD VDD sg13_hv_pmos w=8u l=4u ng=1    ; equal to xp3
+xn1 KICK KICK VSS VSS sg13_hv_nmos w=8u l=4u ng=1  ; W/L 2 keeps 50 nA in weak inversion
+xn2 PG KICK NR VSS sg13_hv_nmos w=64u l=4u ng=8    ; K = 8 fingers of xn1
+xr NR VSS VSS rhigh w=0.5u l=36u b=9               ; 1.08 MOhm for VT ln 8 / 50 nA, as xn2's body at VSS removes n
+
+* OUTPUT REFERENCE
+xp5 NB PG VDD VDD sg13_hv_pmos w=8u l=4u ng=1      ; equal to xp3
+xn5 NB NB VSS VSS sg13_hv_nmos w=8u l=4u ng=1      ; equal to xn1, 50 nA
+
+* VCAS REPLICA
+* VX is one VBE plus a PTAT drop and sits near 1.4 V, rising about 1 mV/K.
+* xrep then puts VCAS one core-cascode VGS above it.
+xpv VCAS PG VDD VDD sg13_hv_pmos w=24u l=4u ng=3   ; 150 nA, three fingers of xp3
+xrep VCAS VCAS VX VSS sg13_hv_nmos w=2u l=6.6u ng=1 ; core cascode W/L scaled by 0.15/0.5, matches its VGS within 11 mV
+xrs VX VY VSS rhigh w=0.5u l=36u b=44             ; PTAT part of VX, same legs as xr
+xqv VY VY VSS VSS npn13G2 Nx=1 selft=0             ; CTAT part of VX, selft off as it stalls at zero current
+
+* MODE INVERTER
+xlpp LPB LP VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+xlpn LPB LP VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+* IBT SINK
+xt0 IBT NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2  ; always on, 100 nA, two fingers of xn5
+xt1 IBT NB DT1 VSS sg13_hv_nmos w=16u l=4u ng=2
+xt2 IBT NB DT2 VSS sg13_hv_nmos w=16u l=4u ng=2
+xt3 IBT NB DT3 VSS sg13_hv_nmos w=16u l=4u ng=2
+xt4 IBT NB DT4 VSS sg13_hv_nmos w=16u l=4u ng=2
+xst1 DT1 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u     ; in the source, so no drain node shares its charge with the output
+xst2 DT2 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xst3 DT3 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xst4 DT4 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* IBO SINK
+xo0 IBO NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2
+xo1 IBO NB DO1 VSS sg13_hv_nmos w=16u l=4u ng=2
+xo2 IBO NB DO2 VSS sg13_hv_nmos w=16u l=4u ng=2
+xo3 IBO NB DO3 VSS sg13_hv_nmos w=16u l=4u ng=2
+xo4 IBO NB DO4 VSS sg13_hv_nmos w=16u l=4u ng=2
+xso1 DO1 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xso2 DO2 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xso3 DO3 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xso4 DO4 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* WIRE LOADS
+xcw1 KICK VSS cparasitic c=5f
+xcw2 PG VSS cparasitic c=10f
+xcw3 NR VSS cparasitic c=3f
+xcw4 NB VSS cparasitic c=10f
+xcw5 VCAS VSS cparasitic c=20f
+xcw6 IBT VSS cparasitic c=15f
+xcw7 IBO VSS cparasitic c=15f
+xcw8 LPB VSS cparasitic c=5f
+
+.ends vref_bias

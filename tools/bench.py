@@ -1,0 +1,108 @@
+"""Run one bench deck at one corner of the locked limits, outside signoff."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "vref.limits.toml"
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+MODES = {"lp": "1", "fast": "0"}
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Transient op started", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner(name):
+    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise BenchError(f"no corner {name!r} in {LIMITS.relative_to(ROOT)}")
+
+
+def header(entry, temp=None):
+    process = entry["process"]
+    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{entry.get('res', 'typ')}",
+                "CAP": f"cap_{entry.get('cap', 'typ')}", "HBT": f"hbt_{entry.get('hbt', 'typ')}"}
+    models = os.path.expandvars(MODELS)
+    lines = [f".lib {models}/corner{kind}.lib {section}" for kind, section in sections.items()]
+    lines.append(f".temp {entry['temp'] if temp is None else temp}")
+    return lines
+
+
+def spiceinit(folder):
+    osdi = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi '{osdi}/{name}.osdi'" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None):
+    deck = ROOT / "bench" / f"{bench}.sp"
+    if not deck.exists():
+        raise BenchError(f"no bench deck {deck.relative_to(ROOT)}")
+    label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, mode) if part is not None)
+    folder = Path(folder or ROOT / "build" / "bench" / label)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+
+    text = [f"* {bench} at {label}", *header(corner(corner_name), temp)]
+    if mode:
+        text += [".control", f"set bench_modes = ( {MODES[mode]} )", ".endc"]
+    # The last .param wins, so the corner's supply follows the deck's own default.
+    body = re.sub(r"(?im)^\.end\s*$", "", deck.read_text().split("\n", 1)[1])
+    supply = corner(corner_name)["vdd"] if vdd is None else vdd
+    (folder / "run.sp").write_text("\n".join(text) + "\n" + body + f"\n.param vdd={supply}\n.end\n")
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=1800)
+    except FileNotFoundError as error:
+        raise BenchError("ngspice is not on PATH") from error
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode or ERROR.search(log):
+        problems = [line for line in log.splitlines() if ERROR.search(line)][:5]
+        raise BenchError(f"{bench} at {label} failed (see {folder / 'run.log'}): " + "; ".join(problems))
+    figures = {}
+    for line in log.splitlines():
+        if match := FIGURE.match(line):
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                continue
+    if not figures:
+        raise BenchError(f"{bench} at {label} printed no figure")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--mode", choices=sorted(MODES))
+    parser.add_argument("--plain", action="store_true", help="print name = value, without the bench name")
+    options = parser.parse_args(argv)
+    try:
+        figures = run(options.bench, options.corner, options.temp, options.vdd, options.mode)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if options.plain else f"{options.bench}.{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
