@@ -6,7 +6,7 @@
 
 .control
 * Fast from the ramp, low-power from 150 us, fast again from 650 us
-tran 0.1u 850u 0 0.5u uic
+tran 0.1u 850u 0 0.1u uic
 let vout = v(vref)
 meas tran fast1 avg v(vref) from=140u to=150u
 meas tran slow avg v(vref) from=640u to=650u

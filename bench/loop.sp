@@ -40,14 +40,12 @@ IINJC 0 VOC dc 0 ac 1
 * A guess for the operating point only; the bench voids a run that does not end in the running reference.
 .nodeset v(vrefv)=1.2 v(xvoltage.xcore.vb)=1.04 v(xvoltage.xcore.e)=0.43 v(xvoltage.xcore.e2)=0.48
 + v(xvoltage.xcore.c1)=1.07 v(xvoltage.xcore.c2)=1.07 v(xvoltage.xcore.s)=1.4 v(xvoltage.vcas)=2.4 v(xvoltage.tail)=1.7
-+ v(xvoltage.outa)=0.49 v(xvoltage.outb)=0.54 v(xvoltage.kick)=0.5 v(xvoltage.ibt)={vdd-0.75} v(xvoltage.ibo)={vdd-0.75}
-+ v(xvoltage.sense)={vdd-0.95} v(xvoltage.xstart.run)={vdd} v(xvoltage.xstart.enable)=0 v(xvoltage.xstart.kickn)={vdd}
-+ v(xvoltage.xbias.pg)={vdd-0.62}
++ v(xvoltage.outa)=0.49 v(xvoltage.outb)=0.54 v(xvoltage.ibt)={vdd-0.75} v(xvoltage.ibo)={vdd-0.75}
++ v(xvoltage.sense)={vdd-0.95}
 + v(vrefc)=1.2 v(xcurrent.xcore.vb)=1.04 v(xcurrent.xcore.e)=0.43 v(xcurrent.xcore.e2)=0.48
 + v(xcurrent.xcore.c1)=1.07 v(xcurrent.xcore.c2)=1.07 v(xcurrent.xcore.s)=1.4 v(xcurrent.vcas)=2.4 v(xcurrent.tail)=1.7
-+ v(xcurrent.outa)=0.49 v(xcurrent.outb)=0.54 v(xcurrent.kick)=0.5 v(xcurrent.ibt)={vdd-0.75} v(xcurrent.ibo)={vdd-0.75}
-+ v(xcurrent.sense)={vdd-0.95} v(xcurrent.xstart.run)={vdd} v(xcurrent.xstart.enable)=0 v(xcurrent.xstart.kickn)={vdd}
-+ v(xcurrent.xbias.pg)={vdd-0.62}
++ v(xcurrent.outa)=0.49 v(xcurrent.outb)=0.54 v(xcurrent.ibt)={vdd-0.75} v(xcurrent.ibo)={vdd-0.75}
++ v(xcurrent.sense)={vdd-0.95}
 
 .control
 set modes = ( 1 0 )
@@ -69,7 +67,7 @@ foreach mode $modes
   ac dec 20 10 100meg
   let voltage_ratio = -v(vov)/v(vrefv)
   let into_load = -i(vinjc)
-  let current_ratio = -(1 - into_load)/into_load
+  let current_ratio = (1 - into_load)/into_load
   let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
   let gain_db = db(loop)
   let phase = 180/pi*cph(loop)

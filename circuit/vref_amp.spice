@@ -55,7 +55,7 @@ XS2 F2 LPB VSS VSS sg13_hv_nmos w=20u l=0.5u
 * COMPENSATION
 * Sized in fast mode at the fast corner, where the loop is widest and the collector pole stays put.
 XCC VREF CZ cap_cmim w=58u l=58u   ; 5 pF
-XRZ CZ OUTB VSS rppd w=1u l=194u   ; 50 kOhm, its zero sits near the collector pole
+XRZ CZ OUTB VSS rppd w=1u l=400u   ; 103 kOhm, its zero sits below the collector pole
 
 * WIRE LOADS
 XWOA OUTA VSS cparasitic c=5f

@@ -46,10 +46,10 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None):
-    deck = ROOT / "bench" / f"{bench}.sp"
+def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, deck=None):
+    deck = Path(deck or ROOT / "bench" / f"{bench}.sp")
     if not deck.exists():
-        raise BenchError(f"no bench deck {deck.relative_to(ROOT)}")
+        raise BenchError(f"no bench deck {deck}")
     label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, mode) if part is not None)
     folder = Path(folder or ROOT / "build" / "bench" / label)
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,12 @@
+* Kit devices under the names that the benches read, all off, so a stand-in reference has a start-up
+* current of zero and an input pair to offset.
+.subckt stub_start VDD VSS
+XKICKB VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
+XKICKO VDD VSS VSS VSS sg13_hv_nmos w=0.5u l=1u
+XKICKV VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
+XTHR VDD VSS VSS VSS sg13_hv_nmos w=0.5u l=1u
+.ends stub_start
+
+.subckt stub_core VDD VSS
+XMPB VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
+.ends stub_core

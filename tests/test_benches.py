@@ -1,0 +1,110 @@
+import cmath
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tools import bench
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "benches"
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+def without_nodesets(text):
+    return re.sub(r"(?m)^\.nodeset.*\n(\+.*\n)*", "", text)
+
+
+def stand_in(tmp_path, name, dut, **params):
+    """Runs a bench deck on a stand-in reference with a known answer. Its .nodeset lines name nodes
+    of the real blocks, so they are dropped."""
+    pins = tmp_path / "pins.spice"
+    pins.write_text(without_nodesets((ROOT / "bench" / "pins.spice").read_text()))
+    text = without_nodesets((ROOT / "bench" / f"{name}.sp").read_text())
+    text, count = re.subn(r"(?m)^\.include circuit/vref\.spice$", f".include {CASES / dut}", text)
+    assert count == 1
+    text = text.replace(".include bench/pins.spice", f".include {pins}")
+    lines = "".join(f".param {key}={value}\n" for key, value in params.items())
+    text = re.sub(r"(?m)^\.control$", lines + ".control", text, count=1)
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(text)
+    return bench.run(name, folder=tmp_path / "run", deck=deck)
+
+
+@needs_ngspice
+def test_startup_times_follow_each_mode(tmp_path):
+    figures = stand_in(tmp_path, "startup", "startup_dut.spice")
+    assert figures["lp_us"] == pytest.approx(10 + 20 * math.log(200), abs=1.5)
+    assert figures["fast_us"] == pytest.approx(10 + 5 * math.log(200), abs=1.0)
+
+
+@pytest.mark.parametrize("best", [3, 12, 0])
+@needs_ngspice
+def test_trim_finds_the_flat_code(tmp_path, best):
+    figures = stand_in(tmp_path, "trim", "trim_dut.spice", copt=best)
+    assert figures["code"] == best
+    assert figures["tc_ppm"] == pytest.approx(1e-7 * 67**2 / 125 * 1e6, rel=0.02)
+    assert figures["range_mv"] == pytest.approx(37.5, abs=0.05)
+    assert figures["end_code"] == (1 if best in (0, 15) else 0)
+
+
+@pytest.mark.parametrize("lp_step, late_step", [(10e-3, 5e-3), (4e-3, -8e-3)])
+@needs_ngspice
+def test_function_reports_the_larger_change(tmp_path, lp_step, late_step):
+    figures = stand_in(tmp_path, "function", "function_dut.spice", dlp=lp_step, dlate=late_step)
+    to_lp, to_fast = abs(lp_step), abs(late_step - lp_step)
+    assert figures["step_lp_mv"] == pytest.approx(to_lp * 1e3, rel=0.03)
+    assert figures["step_fast_mv"] == pytest.approx(to_fast * 1e3, rel=0.03)
+    assert figures["step_mv"] == pytest.approx(max(to_lp, to_fast) * 1e3, rel=0.03)
+    for change, step in (("lp", to_lp), ("fast", to_fast)):
+        assert figures[f"settle_{change}_us"] == pytest.approx(2 * math.log(step / 1e-3), abs=0.3)
+    worst = max(0, abs(lp_step), abs(late_step)) / 1.2 * 100
+    assert figures["error_pct"] == pytest.approx(worst, rel=0.03)
+
+
+@needs_ngspice
+def test_loop_margin_of_a_known_two_pole_loop(tmp_path):
+    figures = stand_in(tmp_path, "loop", "loop_dut.spice")
+    gain, pole, load = 1e3, 1 / (2 * math.pi * 1e6 * 1.59155e-9), 79.5775e3 * (10e-12 + 15e-15)
+
+    def loop(frequency):
+        s = 2j * math.pi * frequency
+        return gain / ((1 + s / (2 * math.pi * pole)) * (1 + s * load))
+
+    low, high = 1e3, 1e7
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    margin = 180 + math.degrees(cmath.phase(loop(low)))
+    assert figures["lp_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["fast_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no bench deck"):
+        bench.run("nothing", folder=tmp_path, deck=tmp_path / "nothing.sp")
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no corner 'nokit'"):
+        bench.run("dc", corner_name="nokit", folder=tmp_path)
+
+
+@needs_ngspice
+def test_a_deck_that_prints_nothing_fails(tmp_path):
+    deck = tmp_path / "quiet.sp"
+    deck.write_text("* quiet\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(bench.BenchError, match="printed no figure"):
+        bench.run("quiet", folder=tmp_path / "run", deck=deck)
+
+
+@needs_ngspice
+def test_a_voided_run_fails(tmp_path):
+    deck = tmp_path / "void.sp"
+    deck.write_text('* void\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho "value = 1"\n'
+                    'echo "Error: this run is void"\n.endc\n.end\n')
+    with pytest.raises(bench.BenchError, match="this run is void"):
+        bench.run("void", folder=tmp_path / "run", deck=deck)
