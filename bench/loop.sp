@@ -1,7 +1,7 @@
 * geode-vref loop bench
 .include circuit/vref.spice
 .param vdd=3.3 lp=1
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500
 
 * REFERENCE WITH THE LOOP BROKEN AT VREF
 * The blocks are joined as in vref, but the amplifier drives VO and the probe sits between VO and VREF.

@@ -1,7 +1,7 @@
 * geode-vref psrr bench
 .include circuit/vref.spice
 .include bench/pins.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500
 
 .control
 set modes = ( 1 0 )

@@ -1,7 +1,7 @@
 * geode-vref trim bench
 .include circuit/vref.spice
 .include bench/pins.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500
 
 .control
 save v(vref) v(sup) @n.xdut.xstart.xkickb.nsg13_hv_pmos[ids] @n.xdut.xstart.xkicko.nsg13_hv_nmos[ids] @n.xdut.xstart.xkickv.nsg13_hv_pmos[ids] @n.xdut.xstart.xthr.nsg13_hv_nmos[ids]

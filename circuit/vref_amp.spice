@@ -18,11 +18,18 @@ XMT5 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u
 XMT6 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u
 
 * MIRROR
-* Fast mode adds four times the W/L on each side, so the current density and OUTB stay put.
+* Fast mode adds four more units on each side, so the current density and OUTB stay put, and the
+* mirror's flicker noise in fast mode is that of the same area per unit.
 XMNA OUTA OUTA VSS VSS sg13_hv_nmos w=w_mirror l=l_mirror   ; area from the flicker fit
 XMNB OUTB OUTA VSS VSS sg13_hv_nmos w=w_mirror l=l_mirror
-XMNAF OUTA OUTA FA VSS sg13_hv_nmos w=w_mirror l='l_mirror/4'
-XMNBF OUTB OUTA FB VSS sg13_hv_nmos w=w_mirror l='l_mirror/4'
+XMNAF1 OUTA OUTA FA VSS sg13_hv_nmos w=w_mirror l=l_mirror
+XMNAF2 OUTA OUTA FA VSS sg13_hv_nmos w=w_mirror l=l_mirror
+XMNAF3 OUTA OUTA FA VSS sg13_hv_nmos w=w_mirror l=l_mirror
+XMNAF4 OUTA OUTA FA VSS sg13_hv_nmos w=w_mirror l=l_mirror
+XMNBF1 OUTB OUTA FB VSS sg13_hv_nmos w=w_mirror l=l_mirror
+XMNBF2 OUTB OUTA FB VSS sg13_hv_nmos w=w_mirror l=l_mirror
+XMNBF3 OUTB OUTA FB VSS sg13_hv_nmos w=w_mirror l=l_mirror
+XMNBF4 OUTB OUTA FB VSS sg13_hv_nmos w=w_mirror l=l_mirror
 XSA FA LPB VSS VSS sg13_hv_nmos w=4u l=0.5u
 XSB FB LPB VSS VSS sg13_hv_nmos w=4u l=0.5u
 
