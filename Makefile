@@ -53,3 +53,7 @@ test: rebuild
 
 clean:
 	rm -rf build
+
+# DATASHEET CURVES
+plots:
+	$(PYTHON) tools/plots.py

@@ -1,6 +1,7 @@
 * geode-vref dc bench
 .include circuit/vref.spice
 .include bench/pins.spice
+.include bench/guess.spice
 .options method=gear reltol=1e-4 itl1=500
 
 .control

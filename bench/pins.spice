@@ -6,25 +6,26 @@ RSUP SUP VDD 2
 
 * CONTROL PINS
 * LP follows the supply, as the level shifter that drives it does, and switches with 100 ns edges.
-.param lp=1 tlp1=1 tlp2=2 b3=1 b2=0 b1=0 b0=0
+.param lp=1 tlp1=1 tlp2=2 code=8
 VLPC LPC 0 dc {lp} pwl(0 {lp} {tlp1} {lp} {tlp1+100n} {1-lp} {tlp2} {1-lp} {tlp2+100n} {lp})
 BLP LPS 0 V = v(SUP)*v(LPC)
 RLP LPS LP 1k
-VTRIM3 T3S 0 {vdd*b3}
+* The trim pins follow the supply too, and take the code from one source so that a DC sweep can step it.
+VCODE CODE 0 {code}
+RCODE CODE 0 1meg
+BTRIM3 T3S 0 V = v(SUP)*u(v(CODE) - 7.5)
 RTRIM3 T3S TRIM3 1k
-VTRIM2 T2S 0 {vdd*b2}
+BTRIM2 T2S 0 V = v(SUP)*(u(v(CODE) - 3.5) - u(v(CODE) - 7.5) + u(v(CODE) - 11.5))
 RTRIM2 T2S TRIM2 1k
-VTRIM1 T1S 0 {vdd*b1}
+BTRIM1 T1S 0 V = v(SUP)*(u(v(CODE) - 1.5) - u(v(CODE) - 3.5) + u(v(CODE) - 5.5) - u(v(CODE) - 7.5)
++ + u(v(CODE) - 9.5) - u(v(CODE) - 11.5) + u(v(CODE) - 13.5))
 RTRIM1 T1S TRIM1 1k
-VTRIM0 T0S 0 {vdd*b0}
+BTRIM0 T0S 0 V = v(SUP)*(u(v(CODE) - 0.5) - u(v(CODE) - 1.5) + u(v(CODE) - 2.5) - u(v(CODE) - 3.5)
++ + u(v(CODE) - 4.5) - u(v(CODE) - 5.5) + u(v(CODE) - 6.5) - u(v(CODE) - 7.5) + u(v(CODE) - 8.5)
++ - u(v(CODE) - 9.5) + u(v(CODE) - 10.5) - u(v(CODE) - 11.5) + u(v(CODE) - 12.5) - u(v(CODE) - 13.5)
++ + u(v(CODE) - 14.5))
 RTRIM0 T0S TRIM0 1k
 
 * REFERENCE
 XDUT VDD 0 VREF LP TRIM3 TRIM2 TRIM1 TRIM0 vref
 CLOAD VREF 0 10p
-
-* A guess for the operating point only; the benches void any run that does not end in the running reference.
-.nodeset v(vref)=1.2 v(xdut.xcore.vb)=1.04 v(xdut.xcore.e)=0.43 v(xdut.xcore.e2)=0.48
-+ v(xdut.xcore.c1)=1.07 v(xdut.xcore.c2)=1.07 v(xdut.xcore.s)=1.4 v(xdut.vcas)=2.4 v(xdut.tail)=1.7
-+ v(xdut.outa)=0.49 v(xdut.outb)=0.54 v(xdut.ibt)={vdd-0.75} v(xdut.ibo)={vdd-0.75}
-+ v(xdut.sense)={vdd-0.95}

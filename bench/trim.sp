@@ -1,28 +1,16 @@
 * geode-vref trim bench
 .include circuit/vref.spice
 .include bench/pins.spice
+.include bench/guess.spice
 .options method=gear reltol=1e-4 itl1=500
 
 .control
 save v(vref) v(sup) @n.xdut.xstart.xkickb.nsg13_hv_pmos[ids] @n.xdut.xstart.xkicko.nsg13_hv_nmos[ids] @n.xdut.xstart.xkickv.nsg13_hv_pmos[ids] @n.xdut.xstart.xthr.nsg13_hv_nmos[ids]
 op
-let supply = v(sup)
-set supply = "$&supply"
 set best_ppm = 1e9
 set best_code = -1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit3 = floor($code/8)
-  let bit2 = floor($code/4) - 2*floor($code/8)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit0 = $code - 2*floor($code/2)
-  let high3 = bit3*$supply
-  let high2 = bit2*$supply
-  let high1 = bit1*$supply
-  let high0 = bit0*$supply
-  alter vtrim3 dc = $&high3
-  alter vtrim2 dc = $&high2
-  alter vtrim1 dc = $&high1
-  alter vtrim0 dc = $&high0
+  alter vcode dc = $code
 
   * 13 temperatures, each sweep from 27 C, where the operating point is found most easily
   dc temp 27 -40 -11.16666

@@ -19,14 +19,14 @@ def without_nodesets(text):
 
 
 def stand_in(tmp_path, name, dut, **params):
-    """Runs a bench deck on a stand-in reference with a known answer. Its .nodeset lines name nodes
+    """Runs a bench deck on a stand-in reference with a known answer. Its .nodeset guesses name nodes
     of the real blocks, so they are dropped."""
     pins = tmp_path / "pins.spice"
     pins.write_text(without_nodesets((ROOT / "bench" / "pins.spice").read_text()))
     text = without_nodesets((ROOT / "bench" / f"{name}.sp").read_text())
     text, count = re.subn(r"(?m)^\.include circuit/vref\.spice$", f".include {CASES / dut}", text)
     assert count == 1
-    text = text.replace(".include bench/pins.spice", f".include {pins}")
+    text = text.replace(".include bench/pins.spice", f".include {pins}").replace(".include bench/guess.spice\n", "")
     lines = "".join(f".param {key}={value}\n" for key, value in params.items())
     text = re.sub(r"(?m)^\.control$", lines + ".control", text, count=1)
     deck = tmp_path / f"{name}.sp"

@@ -1,0 +1,17 @@
+* geode-vref VREF against temperature at every code, for the datasheet
+.include circuit/vref.spice
+.include bench/pins.spice
+.include bench/guess.spice
+.options method=gear reltol=1e-4 itl1=500
+
+.control
+foreach code 0 4 8 12 15
+  alter vcode dc = $code
+  dc temp 27 -40 -1
+  wrdata vref_cold_$code v(vref)
+  dc temp 27 85 1
+  wrdata vref_hot_$code v(vref)
+end
+echo "plotted = 1"
+.endc
+.end
