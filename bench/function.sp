@@ -2,7 +2,7 @@
 .include circuit/vref.spice
 .include bench/pins.spice
 .param lp=0 tlp1=150u tlp2=650u
-.options method=gear reltol=1e-4 itl1=500
+.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
 .control
 * Fast from the ramp, low-power from 150 us, fast again from 650 us

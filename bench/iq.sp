@@ -1,7 +1,7 @@
 * geode-vref iq bench
 .include circuit/vref.spice
 .include bench/pins.spice
-.options method=gear reltol=1e-4 itl1=500
+.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
 .control
 set modes = ( 1 0 )

@@ -1,7 +1,7 @@
 * geode-vref loop bench
 .include circuit/vref.spice
 .param vdd=3.3 lp=1
-.options method=gear reltol=1e-4 itl1=500
+.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
 * REFERENCE WITH THE LOOP BROKEN AT VREF
 * The blocks are joined as in vref, but the amplifier drives VO and the probe sits between VO and VREF.
@@ -57,7 +57,7 @@ foreach mode $modes
   reset
   op
   let vref_v = v(vrefv)
-  let kick_na = (abs(@n.xvoltage.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xvoltage.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xvoltage.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xvoltage.xstart.xthr.nsg13_hv_nmos[ids]))*1e9
+  let kick_na = (abs(@n.xvoltage.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xvoltage.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xvoltage.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xvoltage.xstart.xthr.nsg13_hv_nmos[ids]) + abs(@n.xvoltage.xstart.xstat.nsg13_hv_nmos[ids]) + abs(@n.xvoltage.xstart.xrefa.nsg13_hv_pmos[ids]) + abs(@n.xvoltage.xstart.xvu.nsg13_hv_pmos[ids]))*1e9
   echo "vref_v = $&vref_v"
   echo "kick_na = $&kick_na"
   if abs(vref_v - 1.2) gt 0.024 or kick_na gt 50

@@ -1,7 +1,7 @@
 * geode-vref startup bench
 .include circuit/vref.spice
 .include bench/pins.spice
-.options method=gear reltol=1e-4 itl1=500
+.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
 .control
 * Cases 1 and 2 are the rows' 10 us ramps in low-power and fast mode. Cases 3 to 6 are low-power cases

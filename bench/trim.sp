@@ -2,10 +2,10 @@
 .include circuit/vref.spice
 .include bench/pins.spice
 .include bench/guess.spice
-.options method=gear reltol=1e-4 itl1=500
+.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
 .control
-save v(vref) v(sup) @n.xdut.xstart.xkickb.nsg13_hv_pmos[ids] @n.xdut.xstart.xkicko.nsg13_hv_nmos[ids] @n.xdut.xstart.xkickv.nsg13_hv_pmos[ids] @n.xdut.xstart.xthr.nsg13_hv_nmos[ids]
+save v(vref) v(sup) @n.xdut.xstart.xkickb.nsg13_hv_pmos[ids] @n.xdut.xstart.xkicko.nsg13_hv_nmos[ids] @n.xdut.xstart.xkickv.nsg13_hv_pmos[ids] @n.xdut.xstart.xthr.nsg13_hv_nmos[ids] @n.xdut.xstart.xstat.nsg13_hv_nmos[ids] @n.xdut.xstart.xrefa.nsg13_hv_pmos[ids] @n.xdut.xstart.xvu.nsg13_hv_pmos[ids]
 op
 set best_ppm = 1e9
 set best_code = -1
@@ -15,7 +15,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * 13 temperatures, each sweep from 27 C, where the operating point is found most easily
   dc temp 27 -40 -11.16666
   let vout = v(vref)
-  let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]))*1e9
+  let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xstat.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xrefa.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xvu.nsg13_hv_pmos[ids]))*1e9
   let cold_max = vecmax(vout)
   let cold_min = vecmin(vout)
   let cold_mean = mean(vout)
@@ -26,7 +26,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set cold_kick = "$&cold_kick"
   dc temp 27 85 9.66666
   let vout = v(vref)
-  let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]))*1e9
+  let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xstat.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xrefa.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xvu.nsg13_hv_pmos[ids]))*1e9
   let vref27 = vout[0]
   let high = vecmax(vout)
   if $cold_max gt high
@@ -37,7 +37,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let low = $cold_min
   end
   let box = (high - low)/((7*mean(vout) + 7*$cold_mean - vref27)/13)/125*1e6
-  if low lt 1.14 or high gt 1.26 or vecmax(kick) gt 50 or $cold_kick gt 50
+  * Codes and mismatch move VREF by several percent, so this window only tells the running reference
+  * from the zero-current and latched states.
+  if low lt 1.0 or high gt 1.4 or vecmax(kick) gt 50 or $cold_kick gt 50
     echo "Error: code $code leaves the running reference in the sweep, so this run is void"
   end
   if $code = 0

@@ -13,6 +13,7 @@ BUDGET_VRMS = 10e-6
 BAND_HZ = (0.1, 10.0)
 LENGTH = 4e-6
 GRID = 0.5e-6
+SLACK = 0.1
 OP_KEYS = ("ic_a", "rc_ohm", "r1_ohm", "r2_ohm", "ra_ohm", "rb_ohm", "temp_c", "id_pair_a", "id_mirror_a")
 MODES = ("lp",)
 
@@ -147,9 +148,11 @@ def size(op, pair_tables, mirror_tables, pair_fit, mirror_fit, length=LENGTH):
     else:
         raise FlickerError("the pair and mirror widths did not settle")
 
-    # Round up so that the rounded sizes still meet the budget
-    w_pair = math.ceil(w_pair / GRID - 1e-6) * GRID
-    w_mirror = math.ceil(w_mirror / GRID - 1e-6) * GRID
+    # Round up so that the rounded sizes still meet the budget. A width less than a tenth of a step
+    # above a grid point keeps that point, so that the committed sizes don't follow the last digits
+    # of the operating point.
+    w_pair = math.ceil(w_pair / GRID - SLACK) * GRID
+    w_mirror = math.ceil(w_mirror / GRID - SLACK) * GRID
     area_pair, area_mirror = gate_area(w_pair, length), gate_area(w_mirror, length)
     ratio, gm_id_pair, gm_id_mirror = mirror_ratio(w_pair, w_mirror)
 

@@ -1,4 +1,4 @@
-vref_startup block testbench: ramps, slow ramp and dip with a stand-in core and amplifier
+vref_startup block testbench: ramps, slow ramp, dip and the held dead state with a stand-in core and amplifier
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -65,6 +65,16 @@ xfast VR LPFR rig offset=5.4u
 xslow VS LPSR rig offset=3u
 xdip VD LPDR rig offset=3u
 
+* DEAD STATE
+* The bias held off at KICK and VREF held at 0 V, at a steady supply,
+* with no core current on SENSE. No operating point may rest there, so
+* XKICKB must drive its current into KICK and XKICKV into VREF.
+vhold VH 0 {vdd}
+xhbias VH 0 VH HIBT HIBO HVCAS HKICK vref_bias
+vhkick HKICK 0 0
+vhvref HVREF 0 0
+xhstart VH 0 HKICK HVREF HOUTB HSENSE vref_startup
+
 .save v(xramp.VREF) v(xfast.VREF) v(xslow.VREF) v(xdip.VREF)
 .save v(VS)
 .save v(xramp.SENSE) v(xfast.SENSE) v(xslow.SENSE) v(xdip.SENSE)
@@ -74,6 +84,8 @@ xdip VD LPDR rig offset=3u
 .save @n.xfast.xstart.xkickb.nsg13_hv_pmos[ids] @n.xfast.xstart.xkicko.nsg13_hv_nmos[ids] @n.xfast.xstart.xkickv.nsg13_hv_pmos[ids]
 .save @n.xslow.xstart.xkickb.nsg13_hv_pmos[ids] @n.xslow.xstart.xkicko.nsg13_hv_nmos[ids] @n.xslow.xstart.xkickv.nsg13_hv_pmos[ids]
 .save @n.xdip.xstart.xkickb.nsg13_hv_pmos[ids] @n.xdip.xstart.xkicko.nsg13_hv_nmos[ids] @n.xdip.xstart.xkickv.nsg13_hv_pmos[ids]
+.save @n.xramp.xstart.xrefa.nsg13_hv_pmos[ids] @n.xramp.xstart.xstat.nsg13_hv_nmos[ids]
+.save i(vhkick) i(vhvref) v(xhstart.RUN)
 
 .control
 tran 0.5u 10.6m 0 2u
@@ -125,6 +137,21 @@ foreach rig ramp fast slow dip
 end
 let kicko_peak_ua = 1e6*xramp_kick_peak
 print kicko_peak_ua
+
+* The static threshold branch is part of the residual above.
+meas tran ramp_refa avg @n.xramp.xstart.xrefa.nsg13_hv_pmos[ids] from=10.5m to=10.6m
+meas tran ramp_stat avg @n.xramp.xstart.xstat.nsg13_hv_nmos[ids] from=10.5m to=10.6m
+meas tran held_ikb avg i(vhkick) from=10.5m to=10.6m
+meas tran held_ikv avg i(vhvref) from=10.5m to=10.6m
+meas tran held_run avg v(xhstart.RUN) from=10.5m to=10.6m
+let ramp_static_na = 1e9*(abs(ramp_refa) + abs(ramp_stat))
+let held_kickb_na = 1e9*held_ikb
+let held_kickv_na = 1e9*held_ikv
+let held_run_v = held_run
+print ramp_static_na held_kickb_na held_kickv_na held_run_v
+if held_kickb_na lt 100 or held_kickv_na lt 500
+  echo "Error: the start-up does not kick with the bias off and VREF at 0 V"
+end
 .endc
 
 .end

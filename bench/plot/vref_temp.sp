@@ -2,7 +2,7 @@
 .include circuit/vref.spice
 .include bench/pins.spice
 .include bench/guess.spice
-.options method=gear reltol=1e-4 itl1=500
+.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
 .control
 foreach code 0 4 8 12 15

@@ -5,6 +5,9 @@ XKICKB VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
 XKICKO VDD VSS VSS VSS sg13_hv_nmos w=0.5u l=1u
 XKICKV VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
 XTHR VDD VSS VSS VSS sg13_hv_nmos w=0.5u l=1u
+XSTAT VDD VSS VSS VSS sg13_hv_nmos w=0.5u l=1u
+XREFA VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
+XVU VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
 .ends stub_start
 
 .subckt stub_core VDD VSS
