@@ -63,8 +63,8 @@ the run or test that covers it. Figures come from the schematic of the whole ref
        by 30 to 55 mV for up to 9 us.
      - serious
      - The bias scales IBT and IBO by five, and the amplifier switches its mirror and second-stage
-       units with the same LP, at their sources. The step is 22 to 27 mV at typical and is still
-       open (see the note on the mode step).
+       units with the same LP, at their sources. The peak step is 19 mV at typical and 31 mV at
+       the fast corner, so the case is still open (see the note on the mode step).
      - function bench, which prints ``step_mv`` and ``settle_us`` of each change; the remaining
        step is listed in ``signoff/pending``.
    * - 8

@@ -33,9 +33,31 @@ The circuit is four hand-written SPICE subcircuits in `circuit/`, joined by `cir
 
 ## Results
 
-Every figure below is from the schematic of the whole reference (transistors, kit models, estimated wire loads), from `signoff run signoff/vref.toml` (RESULTS_RUN). No figure here comes from an extracted layout or from the model, since neither exists yet.
+Every figure below is from the schematic of the whole reference (transistors, kit models, estimated wire loads), from `signoff run signoff/vref.toml` at the typical, slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 85 C) corners, with 30 fixed-seed mismatch samples at typical. No figure here comes from an extracted layout or from the model, since neither exists yet.
 
-RESULTS_TABLE
+| row | limit | typical | worst, where | status |
+|---|---|---|---|---|
+| box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 7.5 ppm/C, code 8 | 7.9 ppm/C, slow | met |
+| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 46.5 ppm/C, sample 19 | met |
+| VREF before trim, code 8, 27 C (vref_untrimmed) | 1.176 to 1.224 V | 1.2015 V | 1.1971 to 1.2087 V over process and supply | met |
+| noise 0.1 to 10 Hz, low-power (noise_lp) | at most 25 uVrms | 12.0 uVrms | 17.6 uVrms, fast | met |
+| noise stretch, low-power and fast | at most 15 uVrms | 12.0 and 10.7 uVrms | 17.6 and 16.3 uVrms, fast | missed (stretch) |
+| supply current, low-power (iq_lp) | at most 6 uA | 3.87 uA | | met |
+| supply current, fast (iq_fast) | at most 30 uA | 13.4 uA | | met |
+| rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 87.3 and 87.6 dB | 84.9 and 85.7 dB, fast | met |
+| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 18.2 us | 36.3 us, slow | met |
+| start-up to 0.5%, fast (startup_fast) | at most 40 us | 15.8 us | 22.1 us, slow | met |
+| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 69.6 and 76.4 deg | 60.3 and 67.0 deg, slow | met |
+| settled error through ramp, fast, low-power, fast (function_tt, function) | at most 2% | 0.13% | 0.48%, slow | met |
+| model against transistors (model) | at most 1.5 mV | | | not built |
+| start-up with +3 mV and -3 mV on the pair, 10 ms ramp, dip (our own rows) | at most 400 us | 17.6, 17.7, 0 and 5.9 us | 36.2, 36.2, 0 and 12.9 us, slow | met |
+
+A mode change steps VREF by 19 mV at typical (31 mV at the fast corner) and settles within 1 mV in 4.4 us (function bench). No row bounds it, and it stays listed in `signoff/pending`.
+
+![VREF against temperature at five codes](doc/img/vref_temperature.png)
+![Start-up from a 10 us ramp](doc/img/startup.png)
+
+The two curves come from `make plots` (`tools/plots.py`), which runs the decks in `bench/plot/` on the schematic at the typical corner.
 
 ## Using it
 

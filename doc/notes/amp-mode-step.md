@@ -8,7 +8,7 @@ The bias switched its four extra sink units in at their drains. While a unit was
 
 ## Fix
 
-The switches now sit in the units' sources, so IBT and IBO see no discharged node. The amplifier's LPB inverter is weak and loaded with 0.4 pF, so its units follow the bias currents more closely. The steps are now 27 mV (to fast) and 22 mV (to low-power), settling within 1 mV in under 5 us (function bench, tt, schematic).
+The switches now sit in the units' sources, so IBT and IBO see no discharged node. The amplifier's LPB inverter is weak and loaded with 0.4 pF, so its units follow the bias currents more closely, and the mirror's fast-mode units have the same length as the low-power one, so their VGS matches. The peak step is now 19 mV at typical, 13 mV at slow and 31 mV at fast, settling within 1 mV in 3.3 to 5.6 us (function bench, schematic).
 
 ## Still open
 

@@ -14,6 +14,8 @@ With the bias held off and VREF at 0 V, RUN now stays below 1 mV, XKICKB drives 
 
 The static branch draws 0.9 to 16.6 nA, read at xrefa and xstat. The start-up's own current while running (the three kicks, xthr and this branch) is then 7 to 39 nA, highest at ff, 3.6 V, 85 C. At typical the supply current rises by 8 nA. Start-up times are unchanged except after a dip, which recovers faster at -40 C (19.6 us instead of 28.9 us at the slow corner).
 
+The table is from the startup bench on the schematic, before the VREF gate of the next note was added.
+
 | startup bench | tt | slow | fast |
 |---|---|---|---|
 | lp_us | 19.9 | 41.1 | 13.3 |
