@@ -19,7 +19,7 @@ figures:
 
 # ONE BENCH AT ONE CORNER
 bench:
-	$(PYTHON) tools/bench.py $(BENCH) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) $(if $(MODE),--mode $(MODE))
+	$(PYTHON) tools/bench.py $(BENCH) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) $(if $(MODE),--mode $(MODE)) $(if $(PASSIVES),--passives $(PASSIVES))
 
 # OPERATING POINT FOR THE SIZING
 op: build/op/tt.txt
@@ -30,10 +30,12 @@ build/op/tt.txt: bench/op.sp bench/pins.spice $(wildcard circuit/*.spice) tools/
 
 # FROM SOURCE
 # The sizes are rebuilt beside the committed copy, and signoff's rebuilt check holds the two equal.
-rebuild: build/op/tt.txt $(FLICKER_SIZE_TABLES)
-	@mkdir -p build/size
+rebuild: build/size/amp_sizes.spice
+
+build/size/amp_sizes.spice: build/op/tt.txt $(FLICKER_SIZE_TABLES) $(wildcard flicker/*.py)
+	@mkdir -p $(@D)
 	$(PYTHON) -m flicker size --mode lp --op build/op/tt.txt --pair build/tables/pmos_L4u.csv \
-		--mirror build/tables/nmos_L4u.csv --out build/size/amp_sizes.spice
+		--mirror build/tables/nmos_L4u.csv --out $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests

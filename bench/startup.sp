@@ -37,7 +37,7 @@ foreach case $cases
     alterparam tramp = 10m
     set start = 10m
     set stop = 11m
-    set step = 10u
+    set step = 5u
   end
   if $case = 6
     alterparam tdip = 500u

@@ -10,7 +10,15 @@ op
 set best_ppm = 1e9
 set best_code = -1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vcode dc = $code
+  let bit3 = floor($code/8)
+  let bit2 = floor($code/4) - 2*floor($code/8)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit0 = $code - 2*floor($code/2)
+  alterparam b3 = $&bit3
+  alterparam b2 = $&bit2
+  alterparam b1 = $&bit1
+  alterparam b0 = $&bit0
+  reset
 
   * 13 temperatures, each sweep from 27 C, where the operating point is found most easily
   dc temp 27 -40 -11.16666

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import stats
 
 from .kit import FlickerError
 from .tables import SATURATION_VDS, frequency_columns
@@ -77,7 +78,7 @@ def fit(tables, cox, saturated=False, regimes=None):
         raise FlickerError(f"the {data['device']} fit needs two or more frequencies")
 
     area = gate_area(data["w"][keep], data["l"][keep])
-    slope, intercept = np.polyfit(np.log(data["frequency"][keep]), np.log(data["sv"][keep] * cox * area), 1)
+    slope, intercept = stats.linregress(np.log(data["frequency"][keep]), np.log(data["sv"][keep] * cox * area))[:2]
     return Fit(data["device"], kf=math.exp(intercept), ef=-slope, cox=cox,
                points=int(np.count_nonzero(keep)), geometries=geometries)
 

@@ -28,8 +28,10 @@ def corner(name):
     raise BenchError(f"no corner {name!r} in {LIMITS.relative_to(ROOT)}")
 
 
-def header(entry, temp=None):
+def header(entry, temp=None, passives=None):
     process = entry["process"]
+    if passives:
+        entry = dict(entry, res=passives, cap=passives, hbt=passives)
     sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{entry.get('res', 'typ')}",
                 "CAP": f"cap_{entry.get('cap', 'typ')}", "HBT": f"hbt_{entry.get('hbt', 'typ')}"}
     models = os.path.expandvars(MODELS)
@@ -46,16 +48,16 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, deck=None):
+def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, deck=None, passives=None):
     deck = Path(deck or ROOT / "bench" / f"{bench}.sp")
     if not deck.exists():
         raise BenchError(f"no bench deck {deck}")
-    label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, mode) if part is not None)
+    label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, mode, passives) if part is not None)
     folder = Path(folder or ROOT / "build" / "bench" / label)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
 
-    text = [f"* {bench} at {label}", *header(corner(corner_name), temp)]
+    text = [f"* {bench} at {label}", *header(corner(corner_name), temp, passives)]
     if mode:
         text += [".control", f"set bench_modes = ( {MODES[mode]} )", ".endc"]
     # The last .param wins, so the corner's supply follows the deck's own default.
@@ -92,10 +94,11 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--mode", choices=sorted(MODES))
+    parser.add_argument("--passives", choices=("typ", "bcs", "wcs"), help="res, cap and hbt corner instead of the corner's own")
     parser.add_argument("--plain", action="store_true", help="print name = value, without the bench name")
     options = parser.parse_args(argv)
     try:
-        figures = run(options.bench, options.corner, options.temp, options.vdd, options.mode)
+        figures = run(options.bench, options.corner, options.temp, options.vdd, options.mode, passives=options.passives)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,18 @@
+# Crossings
+
+Before the corners count as closed, every bench of the whole reference was run once outside CI at the crossings of the specification's ranges. The runs used `tools/bench.py` (`make bench`) on the schematic, at each process corner (typical, and slow and fast with their own passives) with -40 and 85 C and 2.7 and 3.6 V, and with the passives set against the transistors (slow with bcs passives, fast with wcs, typical with each). The trim bench sweeps its own temperatures and was run at both supplies. Every run gave its figures. The worst of each figure over these 85 runs is below.
+
+| figure | worst | where |
+|---|---|---|
+| VREF before trim, code 8 | 1.1953 to 1.2095 V | fast, 85 C, 3.6 V and slow, 85 C, 2.7 V |
+| start-up current while running | 38.7 nA | fast, 85 C, 3.6 V |
+| box coefficient at the best code | 8.1 ppm/C | slow process with bcs passives |
+| noise, low-power and fast | 17.6 and 16.3 uVrms | fast, 85 C, 3.6 V |
+| rejection at 100 Hz, low-power and fast | 76.8 and 77.1 dB | 85 C, 2.7 V (fast and slow process) |
+| phase margin, low-power and fast | 60.3 and 66.9 deg | slow, -40 C |
+| settled error through the mode changes | 0.80% | slow, 85 C, 2.7 V |
+| peak step on a mode change | 30.6 mV | fast, 85 C, 3.6 V |
+| start-up, low-power and fast | 36.1 and 22.1 us | slow, -40 C, 2.7 V |
+| start-up with +3 mV and -3 mV, after a dip | 36.0, 36.2 and 12.8 us | slow, -40 C, 2.7 V |
+
+Two cases needed a change before they ran. The start-up bench's 10 ms ramp stopped with "timestep too small" at typical process with bcs passives, so its largest step was cut from 10 to 5 us. At fast process, -40 C and 2.7 V it stopped on the trim pins, which then took their bits through step functions of one code voltage, so each pin now takes a fixed bit again.
