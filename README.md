@@ -66,7 +66,7 @@ Two commands set up and run everything on a fresh machine with the IHP SG13G2 ki
 - `make` runs every bench of the whole reference at the typical corner and prints its figures.
 - `make test` builds the device tables, the flicker fit, the operating point and the amplifier sizes from source, runs the tests (pytest), runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs one bench at one corner (`VDD=` sets the supply), and `signoff sim signoff/vref.toml noise --corner slow` runs it through sign-off.
+While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs one bench at one corner (`VDD=` sets the supply and `PASSIVES=bcs` or `wcs` the corner of the resistors, capacitors and npn), and `signoff sim signoff/vref.toml noise --corner slow` runs it through sign-off.
 
 | command | what it does |
 |---|---|
@@ -85,4 +85,5 @@ The project needs `signoff`, the sign-off command installed on this machine. It 
 
 - `doc/design_review.rst`: the review's findings and the run or test that covers each.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
+- `doc/crossings.md`: every bench run once outside CI at the crossings of the specification's ranges.
 - The flicker fit follows section 2 of "Comments on Existing 1/f Noise Models: SPICE, HSPICE and BSIM3v3 for MOSFETs in Circuit Simulators" (Rhayem et al.), and its tests regenerate the HSPICE nMOS parameters of section 3.

@@ -1,6 +1,6 @@
 # Crossings
 
-Before the corners count as closed, every bench of the whole reference was run once outside CI at the crossings of the specification's ranges. The runs used `tools/bench.py` (`make bench`) on the schematic, at each process corner (typical, and slow and fast with their own passives) with -40 and 85 C and 2.7 and 3.6 V, and with the passives set against the transistors (slow with bcs passives, fast with wcs, typical with each). The trim bench sweeps its own temperatures and was run at both supplies. Every run gave its figures. The worst of each figure over these 85 runs is below.
+Before the corners count as closed, every bench of the whole reference was run once outside CI at the crossings of the specification's ranges. The runs used `tools/bench.py` (`make bench`) on the schematic, at each process corner (typical, and slow and fast with their own passives) with -40 and 85 C and 2.7 and 3.6 V, and with the passives set against the transistors (slow with bcs passives, fast with wcs, typical with each). The trim bench sweeps its own temperatures and was run at both supplies. Every run gave its figures. The worst of each figure over these 106 runs is below.
 
 | figure | worst | where |
 |---|---|---|
