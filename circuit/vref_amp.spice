@@ -2,7 +2,8 @@
 
 * MODE
 * LPB is high in fast mode and switches in the extra mirror and second-stage units. A weak
-* inverter into a MIM cap slows its edge to a few us, so the loop follows the change.
+* inverter into a MIM cap slows its edge to about half a microsecond, so that the units follow
+* the bias currents instead of leading them.
 XILP LPB LP VDD VDD sg13_hv_pmos w=0.5u l=10u
 XILN LPB LP VSS VSS sg13_hv_nmos w=0.5u l=20u
 XCLPB LPB VSS cap_cmim w=16u l=16u   ; 0.4 pF
@@ -60,7 +61,8 @@ XMN2F5 VREF OUTB F2 VSS sg13_hv_nmos w=w_mirror l='l_mirror/4'
 XS2 F2 LPB VSS VSS sg13_hv_nmos w=20u l=0.5u
 
 * COMPENSATION
-* Sized in fast mode at the fast corner, where the loop is widest and the collector pole stays put.
+* Sized with the loop bench in both modes at every corner. The collector pole moves with neither
+* mode nor bias, so the zero is placed below it rather than Cc grown.
 XCC VREF CZ cap_cmim w=58u l=58u   ; 5 pF
 XRZ CZ OUTB VSS rppd w=1u l=400u   ; 103 kOhm, its zero sits below the collector pole
 

@@ -7,7 +7,7 @@ XMCB VDD VCAS S VSS sg13_hv_nmos w=2u l=2u
 
 * COLLECTOR RESISTORS
 * rhigh's -2300 ppm/K nearly cancels the PTAT rise of IC, so IC*RC stays near 0.3 V.
-XRCA S C1 VSS rhigh w=1u l=440u   ; 600 kOhm
+XRCA S C1 VSS rhigh w=1u l=440u   ; 650 kOhm, IC*RC of 0.33 V
 XRCB S C2 VSS rhigh w=1u l=440u
 
 * NPN ARRAY

@@ -71,9 +71,11 @@ the run or test that covers it. Figures come from the schematic of the whole ref
      - A failed operating point silently becomes a short transient, so .noise and .ac can run on an
        unbiased core, and a start-up that settles wrong passes its own settling test.
      - serious
-     - Every operating-point bench prints VREF and the start-up current and voids its run outside
-       1.200 V ±2% or above 50 nA; start-up is judged against its settled value, which is held to
-       1.200 V ±2%; quiescent current is taken from a transient.
+     - The dc, noise, psrr and loop benches print VREF and the start-up current at their operating
+       point and void the run outside 1.200 V ±2% or above 50 nA. The trim bench, whose codes and
+       mismatch move VREF by several percent, voids a sweep outside 1.0 to 1.4 V or above 50 nA.
+       Start-up is judged against its settled value, which is held to 1.200 V ±2%, and quiescent
+       current is taken from a transient.
      - checks in the dc, noise, psrr, loop and trim benches, and in the startup, iq and function
        transients; ``tests/test_benches.py`` shows that a voided run fails.
    * - 9

@@ -45,12 +45,12 @@ Every figure below is from the schematic of the whole reference (transistors, ki
 | supply current, low-power (iq_lp) | at most 6 uA | 3.87 uA | | met |
 | supply current, fast (iq_fast) | at most 30 uA | 13.4 uA | | met |
 | rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 87.3 and 87.6 dB | 84.9 and 85.7 dB, fast | met |
-| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 18.2 us | 36.3 us, slow | met |
+| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 18.2 us | 36.1 us, slow | met |
 | start-up to 0.5%, fast (startup_fast) | at most 40 us | 15.8 us | 22.1 us, slow | met |
 | phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 69.6 and 76.4 deg | 60.3 and 67.0 deg, slow | met |
 | settled error through ramp, fast, low-power, fast (function_tt, function) | at most 2% | 0.13% | 0.48%, slow | met |
 | model against transistors (model) | at most 1.5 mV | | | not built |
-| start-up with +3 mV and -3 mV on the pair, 10 ms ramp, dip (our own rows) | at most 400 us | 17.6, 17.7, 0 and 5.9 us | 36.2, 36.2, 0 and 12.9 us, slow | met |
+| start-up with +3 mV and -3 mV on the pair, 10 ms ramp, dip (our own rows) | at most 400 us | 17.6, 17.7, 0 and 5.9 us | 36.0, 36.2, 0 and 12.8 us, slow | met |
 
 A mode change steps VREF by 19 mV at typical (31 mV at the fast corner) and settles within 1 mV in 4.4 us (function bench). No row bounds it, and it stays listed in `signoff/pending`.
 
