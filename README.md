@@ -75,7 +75,7 @@ While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs on
 | `make size MODE=lp` | takes the noise gain G from the typical operating point and writes `circuit/amp_sizes.spice` |
 | `make op` | writes the typical operating point that the sizing reads to `build/op/tt.txt` |
 
-The flicker fit and the sizing are Python (numpy, pytest), in `flicker/`. The benches are plain ngspice decks in `bench/`, and `tools/bench.py` runs one of them at one corner outside sign-off.
+The flicker fit and the sizing are Python (numpy, scipy, pytest), in `flicker/`. The benches are plain ngspice decks in `bench/`, and `tools/bench.py` runs one of them at one corner outside sign-off.
 
 ## Sign-off
 
