@@ -5,7 +5,7 @@
 .options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
 .control
-save v(vref) v(sup) @n.xdut.xstart.xkickb.nsg13_hv_pmos[ids] @n.xdut.xstart.xkicko.nsg13_hv_nmos[ids] @n.xdut.xstart.xkickv.nsg13_hv_pmos[ids] @n.xdut.xstart.xthr.nsg13_hv_nmos[ids] @n.xdut.xstart.xstat.nsg13_hv_nmos[ids] @n.xdut.xstart.xrefa.nsg13_hv_pmos[ids] @n.xdut.xstart.xvu.nsg13_hv_pmos[ids]
+save v(vref) @n.xdut.xstart.xkickb.nsg13_hv_pmos[ids] @n.xdut.xstart.xkicko.nsg13_hv_nmos[ids] @n.xdut.xstart.xkickv.nsg13_hv_pmos[ids] @n.xdut.xstart.xthr.nsg13_hv_nmos[ids] @n.xdut.xstart.xstat.nsg13_hv_nmos[ids] @n.xdut.xstart.xrefa.nsg13_hv_pmos[ids] @n.xdut.xstart.xvu.nsg13_hv_pmos[ids]
 op
 set best_ppm = 1e9
 set best_code = -1

@@ -45,7 +45,7 @@ xkog KO LOWV VSS VSS sg13_hv_nmos w=2u l=1u          ; opens the OUTB kick once 
 * low and VREF high. The OUTB kick therefore stops once VREF passes an nMOS threshold; the
 * amplifier then pulls VREF down. The branch draws current only while the kicks are on.
 xvu LOWV KICKN VDD VDD sg13_hv_pmos w=0.5u l=20u     ; 1 to 4 uA while kicking, off once running
-xvd LOWV VREF VSS VSS sg13_hv_nmos w=10u l=1u        ; beats xvu from about 0.7 V on VREF
+xvd LOWV VREF VSS VSS sg13_hv_nmos w=10u l=1u        ; beats xvu once VREF passes 0.54 to 0.72 V over the corners
 XKICKV VREF KICKN VDD VDD sg13_hv_pmos w=0.5u l=20u  ; 1.1 to 3.6 uA into VREF
 
 * WIRE LOADS
