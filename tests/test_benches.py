@@ -1,4 +1,5 @@
 import cmath
+import functools
 import math
 import re
 import shutil
@@ -11,7 +12,14 @@ from tools import bench
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def needs_ngspice(test):
+    """A bench measurement that cannot be tested is no pass, so a missing simulator fails the test."""
+    @functools.wraps(test)
+    def checked(*args, **kwargs):
+        if shutil.which("ngspice") is None:
+            pytest.fail("ngspice is not on PATH, so this bench measurement cannot be tested")
+        return test(*args, **kwargs)
+    return checked
 
 
 def without_nodesets(text):
@@ -86,6 +94,18 @@ def test_loop_margin_of_a_known_two_pole_loop(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="no bench deck"):
         bench.run("nothing", folder=tmp_path, deck=tmp_path / "nothing.sp")
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(bench.BenchError, match="ngspice is not on PATH"):
+        bench.run("dc", folder=tmp_path / "run")
+
+
+def test_marked_test_fails_without_simulator(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="ngspice is not on PATH"):
+        needs_ngspice(lambda: None)()
 
 
 def test_unknown_corner_fails(tmp_path):
