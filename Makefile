@@ -19,7 +19,7 @@ figures:
 
 # ONE BENCH AT ONE CORNER
 bench:
-	$(PYTHON) tools/bench.py $(BENCH) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) $(if $(MODE),--mode $(MODE)) $(if $(PASSIVES),--passives $(PASSIVES))
+	$(PYTHON) tools/bench.py $(BENCH) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) $(if $(MODE),--mode $(MODE)) $(if $(PASSIVES),--passives $(PASSIVES)) $(if $(CORE),--core $(CORE))
 
 # OPERATING POINT FOR THE SIZING
 op: build/op/tt.txt

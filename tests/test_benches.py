@@ -128,3 +128,17 @@ def test_a_voided_run_fails(tmp_path):
                     'echo "Error: this run is void"\n.endc\n.end\n')
     with pytest.raises(bench.BenchError, match="this run is void"):
         bench.run("void", folder=tmp_path / "run", deck=deck)
+
+
+def test_missing_core_netlist_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no core netlist"):
+        bench.run("dc", folder=tmp_path / "run", core=tmp_path / "vref_core.spice")
+
+
+def test_other_core_replaces_the_schematic(tmp_path):
+    core = tmp_path / "extracted.spice"
+    core.write_text(".subckt vref_core VDD VSS\n.ends vref_core\n")
+    text = bench.with_core(tmp_path, core).read_text()
+    assert f".include {core.resolve()}" in text
+    assert ".include vref_core.spice" not in text
+    assert f".include {bench.ROOT / 'circuit' / 'vref_amp.spice'}" in text

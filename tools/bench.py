@@ -48,11 +48,28 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, deck=None, passives=None):
+def with_core(folder, core):
+    """Writes a copy of the whole reference that includes another netlist of vref_core, such as the
+    extracted one, and returns its path."""
+    core = Path(core).resolve()
+    if not core.is_file():
+        raise BenchError(f"no core netlist {core}")
+    text, count = re.subn(r"(?m)^\.include vref_core\.spice$", f".include {core}",
+                          (ROOT / "circuit" / "vref.spice").read_text())
+    if count != 1:
+        raise BenchError("circuit/vref.spice does not include vref_core.spice once")
+    text = re.sub(r"(?m)^\.include (?!/)(\S+)$", lambda match: f".include {ROOT / 'circuit' / match[1]}", text)
+    path = folder / "vref.spice"
+    path.write_text(text)
+    return path
+
+
+def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, deck=None, passives=None, core=None):
     deck = Path(deck or ROOT / "bench" / f"{bench}.sp")
     if not deck.exists():
         raise BenchError(f"no bench deck {deck}")
     label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, mode, passives) if part is not None)
+    label += "-extracted" if core else ""
     folder = Path(folder or ROOT / "build" / "bench" / label)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -62,6 +79,10 @@ def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, de
         text += [".control", f"set bench_modes = ( {MODES[mode]} )", ".endc"]
     # The last .param wins, so the corner's supply follows the deck's own default.
     body = re.sub(r"(?im)^\.end\s*$", "", deck.read_text().split("\n", 1)[1])
+    if core:
+        body, count = re.subn(r"(?m)^\.include circuit/vref\.spice$", f".include {with_core(folder, core)}", body)
+        if count != 1:
+            raise BenchError(f"{deck.name} does not include circuit/vref.spice, so it cannot take another core")
     supply = corner(corner_name)["vdd"] if vdd is None else vdd
     (folder / "run.sp").write_text("\n".join(text) + "\n" + body + f"\n.param vdd={supply}\n.end\n")
 
@@ -95,10 +116,13 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--mode", choices=sorted(MODES))
     parser.add_argument("--passives", choices=("typ", "bcs", "wcs"), help="res, cap and hbt corner instead of the corner's own")
+    parser.add_argument("--core", help="netlist of vref_core to simulate instead of the schematic, such as "
+                        "build/extracted/vref_core.spice")
     parser.add_argument("--plain", action="store_true", help="print name = value, without the bench name")
     options = parser.parse_args(argv)
     try:
-        figures = run(options.bench, options.corner, options.temp, options.vdd, options.mode, passives=options.passives)
+        figures = run(options.bench, options.corner, options.temp, options.vdd, options.mode,
+                      passives=options.passives, core=options.core)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
