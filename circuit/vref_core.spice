@@ -134,13 +134,4 @@ XRBM RBL VSS VSS rhigh w=0.5u l=83u
 XMPA OUTA C2 TAIL TAIL sg13_hv_pmos w=w_pair l=l_pair
 XMPB OUTB C1 TAIL TAIL sg13_hv_pmos w=w_pair l=l_pair
 
-* WIRE LOADS
-XWC1 C1 VSS cparasitic c=15f
-XWC2 C2 VSS cparasitic c=15f
-XWS S VSS cparasitic c=10f
-XWB VB VSS cparasitic c=20f
-XWE E VSS cparasitic c=10f
-XWE2 E2 VSS cparasitic c=10f
-XWT TAIL VSS cparasitic c=5f
-XWQS QSC VSS cparasitic c=5f
 .ends vref_core
