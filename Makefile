@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all figures bench op test pytest rebuild signoff pending plots clean
+.PHONY: all figures bench op test pytest rebuild signoff pending plots clean layout layout-png
 .DEFAULT_GOAL := all
 
 include mk/flicker.mk
@@ -40,7 +40,7 @@ build/size/amp_sizes.spice: build/op/tt.txt $(FLICKER_SIZE_TABLES) $(wildcard fl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rebuild
+signoff: rebuild layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -59,3 +59,18 @@ clean:
 # DATASHEET CURVES
 plots:
 	$(PYTHON) tools/plots.py
+
+# DRAWN CORE
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+layout: build/layout/vref_core.gds
+
+build/layout/vref_core.gds: layout/vref_core.py layout/devices.py circuit/vref_core.spice circuit/amp_sizes.spice
+	@mkdir -p $(@D)
+	$(PYTHON) layout/vref_core.py --out $@
+
+layout-png: doc/img/vref_core_layout.png
+
+doc/img/vref_core_layout.png: build/layout/vref_core.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
