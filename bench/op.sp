@@ -14,8 +14,14 @@ end
 
 * R2 is taken as the resistance that 2 IC would need for the emitter voltage, so the sense unit's
 * current into R2 is counted in it.
-let ic_a = @q.xdut.xcore.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xq1b.qnpn13g2[ic] + @q.xdut.xcore.xq1c.qnpn13g2[ic] + @q.xdut.xcore.xq1d.qnpn13g2[ic]
-let rc_ohm = @n.xdut.xcore.xrca.nr1[r_dc]
+let ic_a = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let ic_a = ic_a + @q.xdut.xcore.xq1_{$unit}.qnpn13g2[ic]
+end
+let rc_ohm = 0
+foreach unit 1 2 3 4 5 6 7 8
+  let rc_ohm = rc_ohm + @n.xdut.xcore.xrca_{$unit}.nr1[r_dc]
+end
 let r1_ohm = @n.xdut.xcore.xr1a.nr1[r_dc] + @n.xdut.xcore.xr1b.nr1[r_dc] + @n.xdut.xcore.xr1c.nr1[r_dc] + @n.xdut.xcore.xr1d.nr1[r_dc]
 let r2_ohm = v(xdut.xcore.e)/(2*ic_a)
 let ra_ohm = @n.xdut.xcore.xraa.nr1[r_dc] + @n.xdut.xcore.xrab.nr1[r_dc]

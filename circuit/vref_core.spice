@@ -7,16 +7,44 @@ XMCB VDD VCAS S VSS sg13_hv_nmos w=2u l=2u
 
 * COLLECTOR RESISTORS
 * rhigh's -2300 ppm/K nearly cancels the PTAT rise of IC, so IC*RC stays near 0.3 V.
-XRCA S C1 VSS rhigh w=1u l=440u   ; 650 kOhm, IC*RC of 0.33 V
-XRCB S C2 VSS rhigh w=1u l=440u
+* Each is eight equal strips in series, a length that the PCell draws straight.
+XRCA_1 S RCA_1 VSS rhigh w=1u l=55u   ; 650 kOhm in all, IC*RC of 0.33 V
+XRCA_2 RCA_1 RCA_2 VSS rhigh w=1u l=55u
+XRCA_3 RCA_2 RCA_3 VSS rhigh w=1u l=55u
+XRCA_4 RCA_3 RCA_4 VSS rhigh w=1u l=55u
+XRCA_5 RCA_4 RCA_5 VSS rhigh w=1u l=55u
+XRCA_6 RCA_5 RCA_6 VSS rhigh w=1u l=55u
+XRCA_7 RCA_6 RCA_7 VSS rhigh w=1u l=55u
+XRCA_8 RCA_7 C1 VSS rhigh w=1u l=55u
+XRCB_1 S RCB_1 VSS rhigh w=1u l=55u
+XRCB_2 RCB_1 RCB_2 VSS rhigh w=1u l=55u
+XRCB_3 RCB_2 RCB_3 VSS rhigh w=1u l=55u
+XRCB_4 RCB_3 RCB_4 VSS rhigh w=1u l=55u
+XRCB_5 RCB_4 RCB_5 VSS rhigh w=1u l=55u
+XRCB_6 RCB_5 RCB_6 VSS rhigh w=1u l=55u
+XRCB_7 RCB_6 RCB_7 VSS rhigh w=1u l=55u
+XRCB_8 RCB_7 C2 VSS rhigh w=1u l=55u
 
 * NPN ARRAY
-* Q1 is four units, Q2 is 32, so each of the nine sites holds four and the area draw averages.
-XQ1A C1 VB E VSS npn13G2 Nx=1 selft=0   ; selft off: no heating at 125 nA, and it stalls at zero current
-XQ1B C1 VB E VSS npn13G2 Nx=1 selft=0
-XQ1C C1 VB E VSS npn13G2 Nx=1 selft=0
-XQ1D C1 VB E VSS npn13G2 Nx=1 selft=0
-XQ2_1 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+* Q1 is 16 units and Q2 is 128, so each of the nine sites holds 16 and the kit's area draw of
+* each instance averages. Every unit is its own instance, named for its place in the layout.
+XQ1_1 C1 VB E VSS npn13G2 Nx=1 selft=0   ; selft off: no heating at 31 nA, and it stalls at zero current
+XQ1_2 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_3 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_4 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_5 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_6 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_7 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_8 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_9 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_10 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_11 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_12 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_13 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_14 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_15 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ1_16 C1 VB E VSS npn13G2 Nx=1 selft=0
+XQ2_1 C2 VB E2 VSS npn13G2 Nx=1 selft=0   ; 3.9 nA each
 XQ2_2 C2 VB E2 VSS npn13G2 Nx=1 selft=0
 XQ2_3 C2 VB E2 VSS npn13G2 Nx=1 selft=0
 XQ2_4 C2 VB E2 VSS npn13G2 Nx=1 selft=0
@@ -48,6 +76,102 @@ XQ2_29 C2 VB E2 VSS npn13G2 Nx=1 selft=0
 XQ2_30 C2 VB E2 VSS npn13G2 Nx=1 selft=0
 XQ2_31 C2 VB E2 VSS npn13G2 Nx=1 selft=0
 XQ2_32 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_33 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_34 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_35 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_36 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_37 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_38 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_39 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_40 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_41 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_42 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_43 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_44 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_45 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_46 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_47 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_48 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_49 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_50 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_51 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_52 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_53 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_54 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_55 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_56 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_57 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_58 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_59 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_60 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_61 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_62 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_63 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_64 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_65 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_66 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_67 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_68 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_69 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_70 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_71 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_72 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_73 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_74 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_75 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_76 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_77 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_78 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_79 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_80 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_81 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_82 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_83 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_84 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_85 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_86 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_87 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_88 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_89 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_90 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_91 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_92 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_93 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_94 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_95 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_96 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_97 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_98 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_99 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_100 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_101 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_102 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_103 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_104 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_105 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_106 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_107 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_108 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_109 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_110 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_111 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_112 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_113 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_114 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_115 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_116 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_117 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_118 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_119 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_120 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_121 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_122 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_123 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_124 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_125 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_126 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_127 C2 VB E2 VSS npn13G2 Nx=1 selft=0
+XQ2_128 C2 VB E2 VSS npn13G2 Nx=1 selft=0
 
 * START-UP SENSE
 * One more unit beside Q1 carries current only while the core runs. Its own cascode holds its
@@ -76,25 +200,27 @@ XR2J R2I R2J VSS rppd w=1u l=104.8u
 XR2K R2J R2K VSS rppd w=1u l=104.8u
 XR2L R2K R2L VSS rppd w=1u l=104.8u
 XR2M R2L R2M VSS rppd w=1u l=104.8u
-XR2N R2M T0 VSS rppd w=1u l=28u   ; centres R2/R1 on the zero-TC point
+XR2N R2M R2N VSS rppd w=1u l=104.8u
+XR2O R2N R2O VSS rppd w=1u l=104.8u
+XR2P R2O T0 VSS rppd w=1u l=76u   ; centres R2/R1 on the zero-TC point
 
 * TRIM
 * Units of 0.53% of R2; a set bit opens its switch and adds its units, so VREF rises with the code.
-XRT0 T0 T1 VSS rppd w=1u l=7.45u
-XRT1A T1 T1A VSS rppd w=1u l=7.45u
-XRT1B T1A T2 VSS rppd w=1u l=7.45u
-XRT2A T2 T2A VSS rppd w=1u l=7.45u
-XRT2B T2A T2B VSS rppd w=1u l=7.45u
-XRT2C T2B T2C VSS rppd w=1u l=7.45u
-XRT2D T2C T3 VSS rppd w=1u l=7.45u
-XRT3A T3 T3A VSS rppd w=1u l=7.45u
-XRT3B T3A T3B VSS rppd w=1u l=7.45u
-XRT3C T3B T3C VSS rppd w=1u l=7.45u
-XRT3D T3C T3D VSS rppd w=1u l=7.45u
-XRT3E T3D T3E VSS rppd w=1u l=7.45u
-XRT3F T3E T3F VSS rppd w=1u l=7.45u
-XRT3G T3F T3G VSS rppd w=1u l=7.45u
-XRT3H T3G VSS VSS rppd w=1u l=7.45u
+XRT0 T0 T1 VSS rppd w=1u l=8.8u
+XRT1A T1 T1A VSS rppd w=1u l=8.8u
+XRT1B T1A T2 VSS rppd w=1u l=8.8u
+XRT2A T2 T2A VSS rppd w=1u l=8.8u
+XRT2B T2A T2B VSS rppd w=1u l=8.8u
+XRT2C T2B T2C VSS rppd w=1u l=8.8u
+XRT2D T2C T3 VSS rppd w=1u l=8.8u
+XRT3A T3 T3A VSS rppd w=1u l=8.8u
+XRT3B T3A T3B VSS rppd w=1u l=8.8u
+XRT3C T3B T3C VSS rppd w=1u l=8.8u
+XRT3D T3C T3D VSS rppd w=1u l=8.8u
+XRT3E T3D T3E VSS rppd w=1u l=8.8u
+XRT3F T3E T3F VSS rppd w=1u l=8.8u
+XRT3G T3F T3G VSS rppd w=1u l=8.8u
+XRT3H T3G VSS VSS rppd w=1u l=8.8u
 
 * Wide switches keep their on-resistance, and its temperature drift, near 1% of a unit.
 XMT0 T0 TB0 T1 VSS sg13_hv_nmos w=20u l=0.5u ng=2
