@@ -207,7 +207,8 @@ class Channel:
                 raise SystemExit(f"error: {self.name} drops of {first[0]} and {second[0]} at x {first[1]} "
                                  f"and {second[1]} are too close")
         for net, (low, high) in self.spans.items():
-            drawing.hline(3, low - 0.15, high + 0.15, self.track_y(net))
+            middle, half = (low + high) / 2, max((high - low) / 2 + 0.15, 0.4)
+            drawing.hline(3, middle - half, middle + half, self.track_y(net))
         for net, x, y in self.pins:
             track = self.track_y(net)
             drawing.vline(4, x, min(y, track) - 0.15, max(y, track) + 0.15)
@@ -297,7 +298,7 @@ def draw_array(drawing, kit, devices, origin, top_channel):
         if kind == "dummy":
             continue
         x, y = centre_x[column], centre_y[row]
-        for pad_y, island in ((y + 1.14, (y + 0.995, y + 1.295)), (y - 1.13, (y - 1.285, y - 0.985))):
+        for pad_y, island in ((y + 1.14, (y + 0.995, y + 1.295)), (y - 1.13, (y - 1.3, y - 1.0))):
             drawing.via(1, x, pad_y)
             drawing.rect(METAL[2], x - 0.25, island[0], x + 0.25, island[1])
             drawing.via(2, x, pad_y)
@@ -458,6 +459,8 @@ def draw_resistors(drawing, kit, strips, x0, top, pitch, channels):
     # Implant and block layers bridge each pair of neighbours where both run, so the narrow gaps
     # leave no notch; a short strip's lower head stays out of its long neighbour's SalBlock.
     for layer, boxes in extents.items():
+        for box in boxes:
+            drawing.rect(layer, *box)
         for left, right in zip(boxes, boxes[1:]):
             low, high = max(left[1], right[1]), min(left[3], right[3])
             if high > low:
@@ -499,7 +502,7 @@ class Mos:
             drawing.stack(x + px, y + py, 1, 4)
             channel.pin(net, x + px, y + py)
         return {layer: [(x + a, y + b, x + c, y + d) for (a, b), (c, d) in shapes(self.device, layer)]
-                for layer in (NWELL, TGO, PSD)}
+                for layer in (NWELL, TGO)}
 
 
 class Tap:
@@ -536,11 +539,14 @@ def draw_mos_row(drawing, groups, x, y, channel):
             for layer, boxes in item.draw(drawing, x - item.x1, y, channel).items():
                 covers.setdefault(layer, []).extend(boxes)
             x += item.x2 - item.x1 + gap
+        # The well reaches 1.3 um past its taps, so the buried layer that the deck derives from it
+        # swallows the taps' own nBuLay and leaves no sliver.
         for layer, boxes in covers.items():
             if not boxes or (layer == NWELL and not well):
                 continue
-            drawing.rect(layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
-                         max(b[2] for b in boxes), max(b[3] for b in boxes))
+            margin = 1.3 if layer == NWELL else 0.0
+            drawing.rect(layer, min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
+                         max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
         x += 4.0
     return x
 
@@ -563,8 +569,9 @@ def mos_groups(kit, devices):
     half = a["params"]["w"] / 2
     tail = a["nodes"][2]
     dummy = Mos(kit, "sg13_hv_pmos", half, a["params"]["l"], 2, tail, tail, tail)
-    pair_row = [Tap(kit, "ntap1", tail), dummy, make(a, 2, half), make(b, 2, half), make(b, 2, half),
-                make(a, 2, half), Mos(kit, "sg13_hv_pmos", half, a["params"]["l"], 2, tail, tail, tail)]
+    pair_row = [Tap(kit, "ntap1", tail), dummy, make(a, 2, half), make(b, 2, half), Tap(kit, "ntap1", tail),
+                make(b, 2, half), make(a, 2, half), Mos(kit, "sg13_hv_pmos", half, a["params"]["l"], 2, tail, tail, tail),
+                Tap(kit, "ntap1", tail)]
 
     cascodes = [device for device in mos if device["nodes"][1] == "VCAS"]
     cascode_row = [Tap(kit, "ptap1", "VSS")] + [make(device) for device in cascodes] + [Tap(kit, "ptap1", "VSS")]
@@ -576,7 +583,7 @@ def mos_groups(kit, devices):
     pull_ups = sorted((device for device in mos if device["model"] == "sg13_hv_pmos" and device not in pair),
                       key=lambda device: device["name"])
     bulk = pull_ups[0]["nodes"][3]
-    pull_up_row = [make(device) for device in pull_ups] + [Tap(kit, "ntap1", bulk)]
+    pull_up_row = [Tap(kit, "ntap1", bulk)] + [make(device) for device in pull_ups] + [Tap(kit, "ntap1", bulk)]
     return [(pair_row, 1.0, True), (cascode_row, 1.0, False), (trim_row, 1.0, False), (pull_up_row, 1.0, True)]
 
 
