@@ -32,7 +32,7 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 # RULES USED FOR PLACEMENT
 VIA_SIZE = 0.19
 WIRE = 0.2            # minimum Metal2 to Metal4 width, used for every strap and track
-TRACK_PITCH = 0.7
+TRACK_PITCH = 0.5
 DROP_PITCH = 0.42
 GRID = 0.005
 
@@ -465,7 +465,7 @@ def draw_resistors(drawing, kit, strips, x0, top, pitch, channels):
             low, high = max(left[1], right[1]), min(left[3], right[3])
             if high > low:
                 drawing.rect(layer, left[2] - 0.01, low, right[0] + 0.01, high)
-    return x - pitch + width + 0.2
+    return x - pitch + width + 0.2, [box[1] for box in extents[EXTBLOCK]]
 
 
 # MOS ROW
@@ -662,11 +662,19 @@ def build(netlist, sizes, build_dir, heights):
     array_width, _ = draw_array(drawing, kit, devices, (0.0, row_top - 0.5 - array_height), top_channel)
 
     # RESISTOR ARRAYS
-    x = array_width + 4.0
+    # The collector resistors sit under the short trim strips, half a pitch aside, so that the
+    # drops of both arrays pass each other on Metal4.
     channels = (top_channel, bottom_channel)
-    for strips, width in ((rppd, rppd_width), (rc, rc_width), (divider, divider_width)):
-        x = draw_resistors(drawing, kit, strips, x, row_top, width * 1e6 + 0.6, channels) + 4.0
-    right = x
+    rppd_pitch = rppd_width * 1e6 + 0.6
+    x0 = array_width + 2.5
+    rppd_right, bottoms = draw_resistors(drawing, kit, rppd, x0, row_top, rppd_pitch, channels)
+    first_trim = len(rppd) - len(trim) - 1
+    rc_top = min(bottoms[first_trim:]) - 1.5
+    rc_right, _ = draw_resistors(drawing, kit, rc, x0 + (first_trim + 0.5) * rppd_pitch, rc_top,
+                                 rc_width * 1e6 + 0.6, channels)
+    right, _ = draw_resistors(drawing, kit, divider, max(rppd_right, rc_right) + 2.5, row_top,
+                              divider_width * 1e6 + 0.6, channels)
+    right += 2.0
 
     # MOS ROW
     # The MOS row has a channel of its own, so its drops never meet the dense resistor heads.
