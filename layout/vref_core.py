@@ -36,6 +36,7 @@ TRACK_PITCH = 0.5
 DROP_PITCH = 0.42
 GRID = 0.005
 
+QUIET = ("C1", "C2", "VB")
 PORTS = ["VDD", "VSS", "VREF", "VCAS", "TAIL", "OUTA", "OUTB", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "SENSE"]
 
 
@@ -185,6 +186,8 @@ class Channel:
             spans[net] = (min(low, x), max(high, x))
         ends = []
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+            if net in QUIET:
+                continue
             for index, end in enumerate(ends):
                 if end + TRACK_PITCH < low:
                     ends[index] = high
@@ -193,7 +196,11 @@ class Channel:
                 index = len(ends)
                 ends.append(high)
             self.tracks[net] = index
-        self.count = len(ends)
+        # The collectors and the base each get a track of their own with an empty track on each side.
+        quiet = sorted(net for net in spans if net in QUIET)
+        for number, net in enumerate(quiet):
+            self.tracks[net] = len(ends) + 1 + 2 * number
+        self.count = len(ends) + 2 * len(quiet)
         self.height = (self.count + 1) * TRACK_PITCH
         self.spans = spans
 
@@ -322,26 +329,27 @@ def draw_array(drawing, kit, devices, origin, top_channel):
         y = centre_y[row]
         for net, first, last in segments(row, 0):
             if role[first, row] != "sense":
-                drawing.hline(3, centre_x[first] - 0.9, centre_x[last] + 0.9, y + 1.14)
+                drawing.hline(3, centre_x[first] - 2.0, centre_x[last] + 2.0, y + 1.14)
         for net, first, last in segments(row, 1):
-            drawing.hline(3, centre_x[first] - 0.9, centre_x[last] + 0.9, y - 1.13)
+            drawing.hline(3, centre_x[first] - 2.0, centre_x[last] + 2.0, y - 1.13)
         for net, first, last in segments(row, 2):
             if role[first, row] != "sense":
                 drawing.hline(2, centre_x[first] - 0.925, centre_x[last] + 0.925, y)
 
     # COLUMN STRAPS ON METAL4
-    # Each net rises on Metal4 in a column of its own site and leaves the array at the top.
+    # Each net rises on Metal4 in a column of its own site and leaves the array at the top. The
+    # collector, base and emitter columns stand 1.8 um apart to keep C2 and VB apart.
     middle = side // 2
     straps = []   # (net, x, rows, offset of the Metal3 row it lands on)
     outer_rows = [row for row in range(1, count - 1)]
     centre_rows = [row for row in range(1 + side, 1 + 2 * side)]
     for column in (1 + middle, 1 + 2 * side + middle):
-        straps.append((nets_q2[0], centre_x[column] + 0.6, outer_rows, "c"))
+        straps.append((nets_q2[0], centre_x[column] + 1.8, outer_rows, "c"))
         straps.append((nets_q2[1], centre_x[column], outer_rows, "b"))
-        straps.append((nets_q2[2], centre_x[column] - 0.6, outer_rows, "e"))
+        straps.append((nets_q2[2], centre_x[column] - 1.8, outer_rows, "e"))
     column = 1 + side + middle
-    straps.append((nets_q1[0], centre_x[column] + 0.6, centre_rows, "c"))
-    straps.append((nets_q1[2], centre_x[column] - 0.6, centre_rows, "e"))
+    straps.append((nets_q1[0], centre_x[column] + 1.8, centre_rows, "c"))
+    straps.append((nets_q1[2], centre_x[column] - 1.8, centre_rows, "e"))
     straps.append((nets_sense[0], centre_x[0] + 0.6, [sense_row], "c"))
     straps.append((nets_sense[2], centre_x[0] - 0.6, [sense_row], "e"))
 
