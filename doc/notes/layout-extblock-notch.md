@@ -1,6 +1,6 @@
 # Layout: EXTBlock notches between resistor strips
 
-Neighbouring resistor strips are joined on EXTBlock by a bridge over the gap between them. The kit's DRC deck gave 118 markers of EXTB.a (0.31 um width) and 240 of EXTB.b (0.31 um space or notch) along every strip of the three resistor arrays.
+Neighbouring resistor strips are joined on EXTBlock by a bridge over the gap between them. The kit's DRC deck gave 118 markers of EXTB.a (0.31 um width) and 240 of EXTB.b (0.31 um space or notch) along the resistor strips.
 
 ## Cause
 

@@ -1,6 +1,6 @@
 # Layout: input pair too far from its well ties
 
-The input pair is one row of six pMOS in a well on TAIL (dummy, A, B, B, A, dummy), each half of a device one parallel unit. The first drawing had one ntap1 at the left end of the row, and the kit's DRC deck gave LU.a (P+Activ in NWell within 20 um of an N+ tie) on the three devices farthest from it. With a second tap between the two B units, LU.a stayed.
+The input pair is one row of six pMOS in a well on TAIL (dummy, A, B, B, A, dummy), each half of a device one parallel unit. The first drawing had one ntap1 at the left end of the row, and the kit's DRC deck gave five markers of LU.a (P+Activ in NWell within 20 um of an N+ tie) on the devices away from it. With a second tap between the two B units, LU.a stayed.
 
 ## Cause
 

@@ -1,6 +1,6 @@
 # Layout: SalBlock over the lower heads of short rppd strips
 
-The rppd array has the long strips of R1 and R2 and, at its end, the 76 um centring strip of R2 and the 8.8 um trim units, all with their upper heads on one line. The strips sit 0.6 um apart, closer than SalBlock, EXTBlock and pSD may be spaced, so the first drawing covered each of those layers with one rectangle over the whole array. LVS then failed with one rppd more in the layout than in the schematic, and Magic gave the short strips w = 0.93 um and l of 0.2 um more than drawn.
+The rppd array has the long strips of R1 and R2 and, at its end, the shorter centring strip of R2 and the trim units, all with their upper heads on one line. The strips sit 0.6 um apart, closer than SalBlock, EXTBlock and pSD may be spaced, so the first drawing covered each of those layers with one rectangle over the whole array. LVS then failed with one rppd more in the layout than in the schematic, and Magic gave the short strips w = 0.93 um and l of 0.2 um more than drawn.
 
 ## Cause
 
