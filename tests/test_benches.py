@@ -51,6 +51,41 @@ def test_trim_finds_the_flat_code(tmp_path, best):
     assert figures["end_code"] == (1 if best in (0, 15) else 0)
 
 
+def core_stand_in(tmp_path, **params):
+    """Runs the core bench on a stand-in core whose balance point is known."""
+    text = (ROOT / "bench" / "core.sp").read_text()
+    text, count = re.subn(r"(?m)^\.include circuit/vref_core\.spice$", f".include {CASES / 'core_dut.spice'}", text)
+    assert count == 1
+    lines = "".join(f".param {key}={value}\n" for key, value in params.items())
+    text = re.sub(r"(?m)^\.control$", lines + ".control", text, count=1)
+    deck = tmp_path / "core.sp"
+    deck.write_text(text)
+    return bench.run("core", folder=tmp_path / "run", deck=deck)
+
+
+def stand_in_balance(code, copt, curv, temp):
+    return 1.2 + 2.5e-3 * (code - 8) + 10e-6 * (code - copt) * (temp - 27) + curv * (temp - 27) ** 2
+
+
+@pytest.mark.parametrize("best, curv", [(3, -1.2e-7), (12, 1.2e-7), (0, -1.2e-7), (15, 1.2e-7)])
+@needs_ngspice
+def test_core_finds_the_balance_and_the_flat_code(tmp_path, best, curv):
+    figures = core_stand_in(tmp_path, copt=best, curv=curv)
+    temps = [27 - 67 * step / 6 for step in range(7)] + [27 + 58 * step / 6 for step in range(1, 7)]
+    balances = [stand_in_balance(best, best, curv, temp) for temp in temps]
+    box = (max(balances) - min(balances)) / (sum(balances) / len(balances)) / 125 * 1e6
+    assert figures["code"] == best
+    assert figures["tc_ppm"] == pytest.approx(box, rel=0.01)
+    assert figures["vref_v"] == pytest.approx(stand_in_balance(best, best, curv, 27), abs=20e-6)
+    assert figures["mid_vref_v"] == pytest.approx(1.2, abs=20e-6)
+
+
+@needs_ngspice
+def test_core_without_a_balance_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="has no balance"):
+        core_stand_in(tmp_path, shift=0.3)
+
+
 @pytest.mark.parametrize("lp_step, late_step", [(10e-3, 5e-3), (4e-3, -8e-3)])
 @needs_ngspice
 def test_function_reports_the_larger_change(tmp_path, lp_step, late_step):
