@@ -4,7 +4,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import gdstk
 
@@ -15,7 +14,6 @@ KLAYOUT_PATH = os.path.join(PDK, "libs.tech", "klayout")
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 # LAYERS
-ACTIV = (1, 0)
 POLY = (5, 0)
 CONT = (6, 0)
 PSD = (14, 0)
@@ -63,7 +61,7 @@ def read_netlist(core_path, sizes_path):
         if match:
             params[match.group(1)] = parse_value(match.group(2), params)
 
-    devices = []
+    devices, ports = [], None
     inside = False
     for raw in open(core_path):
         line = raw.split(";")[0].strip()
@@ -162,8 +160,8 @@ class Drawing:
         self.box(PIN[level], x, y, WIRE, WIRE)
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=TEXT[level][0], texttype=TEXT[level][1]))
 
-    def place(self, device, x, y, rotation=0):
-        self.cell.add(gdstk.Reference(device, (snap(x), snap(y)), rotation=rotation))
+    def place(self, device, x, y):
+        self.cell.add(gdstk.Reference(device, (snap(x), snap(y))))
 
 
 # CHANNELS
@@ -410,22 +408,6 @@ def interleave(first, second):
     return order
 
 
-def split_long(chain, limit):
-    """Devices over the length limit become equal series units, which LVS merges back."""
-    units = []
-    for device in chain:
-        length = device["params"]["l"]
-        parts = max(1, math.ceil(length / limit - 1e-9))
-        a, b = device["nodes"][:2]
-        for part in range(parts):
-            left = a if part == 0 else f"{device['name']}_{part}"
-            right = b if part == parts - 1 else f"{device['name']}_{part + 1}"
-            units.append({"name": f"{device['name']}_{part}" if parts > 1 else device["name"],
-                          "model": device["model"], "nodes": [left, right],
-                          "params": {"w": device["params"]["w"], "l": length / parts}})
-    return units
-
-
 def oriented(chain):
     """(device, bottom net, top net) along a chain, starting on top, alternating."""
     result, node, on_top = [], None, True
@@ -454,8 +436,9 @@ def draw_resistors(drawing, kit, strips, x0, top, pitch, channels):
         for layer in (PSD, SALBLOCK, EXTBLOCK, NSD):
             boxes = shapes(device, layer)
             if boxes:
-                extents.setdefault(layer, []).append((x + min(b[0][0] for b in boxes), origin_y + min(b[0][1] for b in boxes),
-                                                      x + max(b[1][0] for b in boxes), origin_y + max(b[1][1] for b in boxes)))
+                extents.setdefault(layer, []).append((
+                    x + min(b[0][0] for b in boxes), origin_y + min(b[0][1] for b in boxes),
+                    x + max(b[1][0] for b in boxes), origin_y + max(b[1][1] for b in boxes)))
         centre = x + (low[0][0] + low[1][0]) / 2
         y_low = origin_y + (low[0][1] + low[1][1]) / 2
         y_high = origin_y + (high[0][1] + high[1][1]) / 2
@@ -560,7 +543,6 @@ def draw_mos_row(drawing, groups, x, y, channel):
 
 
 def mos_groups(kit, devices):
-    by_name = {device["name"].upper(): device for device in devices}
     mos = [device for device in devices if device["model"].startswith("sg13_hv_")]
 
     def make(device, fingers=None, width=None):
@@ -575,10 +557,14 @@ def mos_groups(kit, devices):
         raise SystemExit("error: the input pair is not two pMOS with TAIL bulk")
     a, b = pair
     half = a["params"]["w"] / 2
+    fingers = next(count for count in range(2, 9) if abs(half * 1e8 / count - round(half * 1e8 / count)) < 1e-6)
     tail = a["nodes"][2]
-    dummy = Mos(kit, "sg13_hv_pmos", half, a["params"]["l"], 2, tail, tail, tail)
-    pair_row = [Tap(kit, "ntap1", tail), dummy, make(a, 2, half), make(b, 2, half), Tap(kit, "ntap1", tail),
-                make(b, 2, half), make(a, 2, half), Mos(kit, "sg13_hv_pmos", half, a["params"]["l"], 2, tail, tail, tail),
+
+    def dummy():
+        return Mos(kit, "sg13_hv_pmos", half, a["params"]["l"], fingers, tail, tail, tail)
+
+    pair_row = [Tap(kit, "ntap1", tail), dummy(), make(a, fingers, half), make(b, fingers, half),
+                Tap(kit, "ntap1", tail), make(b, fingers, half), make(a, fingers, half), dummy(),
                 Tap(kit, "ntap1", tail)]
 
     cascodes = [device for device in mos if device["nodes"][1] == "VCAS"]
@@ -605,8 +591,8 @@ def build(netlist, sizes, build_dir, heights):
     drawing = Drawing(top)
 
     # FLOOR PLAN
-    # Row one holds the npn array and the resistor arrays, top-aligned under one channel. The MOS row
-    # sits over the array above that channel, and a second channel under the resistors takes the lower heads.
+    # The npn array and the resistor arrays share a row under the lower channel, and a bottom channel
+    # takes the resistors' lower heads. The MOS row sits on top with a channel of its own.
     row_top = 0.0
     top_channel = Channel("top channel", row_top + 1.0)
     bottom_channel = Channel("bottom channel", 0.0)
@@ -644,16 +630,15 @@ def build(netlist, sizes, build_dir, heights):
     rppd += [dummy("rppd", rppd_width, trim[-1]["params"]["l"])]
 
     # COLLECTOR RESISTORS, ABBA
-    rc_limit = 110e-6
     rc1_chain = resistor_chain(devices, "rhigh", "S", "C1")
-    rc2_chain = resistor_chain(devices, "rhigh", "S", "C2", skip=rc1_chain)
-    rc1 = oriented(split_long(rc1_chain, rc_limit))
-    rc2 = oriented(split_long(rc2_chain, rc_limit))
+    rc1 = oriented(rc1_chain)
+    rc2 = oriented(resistor_chain(devices, "rhigh", "S", "C2", skip=rc1_chain))
     rc_order = []
     for index, (one, two) in enumerate(zip(rc1, rc2)):
         rc_order += [one, two] if index % 2 == 0 else [two, one]
     rc_width, rc_length = rc1[0][0]["params"]["w"], rc1[0][0]["params"]["l"]
-    rc = [dummy("rhigh", rc_width, rc_length)] + [strip(unit) for unit in rc_order] + [dummy("rhigh", rc_width, rc_length)]
+    rc = [dummy("rhigh", rc_width, rc_length)] + [strip(unit) for unit in rc_order]
+    rc += [dummy("rhigh", rc_width, rc_length)]
 
     # DIVIDER
     ra = oriented(resistor_chain(devices, "rhigh", "VREF", "VB"))
