@@ -338,7 +338,7 @@ def draw_array(drawing, kit, devices, origin, top_channel):
     # Each net rises on Metal4 in a column of its own site and leaves the array at the top. The
     # collector, base and emitter columns stand 1.8 um apart to keep C2 and VB apart.
     middle = side // 2
-    straps = []   # (net, x, rows, offset of the Metal3 row it lands on)
+    straps = []   # (net, x, rows, the row strap it lands on)
     outer_rows = [row for row in range(1, count - 1)]
     centre_rows = [row for row in range(1 + side, 1 + 2 * side)]
     for column in (1 + middle, 1 + 2 * side + middle):
