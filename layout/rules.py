@@ -165,10 +165,34 @@ def _facing(edge, others, rule, name):
     return found
 
 
-def check(path, cell_name=None):
+# NETLIST
+def ports(netlist, name):
+    """Ports of subcircuit name in a SPICE netlist, with continuation lines joined."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RuleError(f"no netlist {netlist}")
+    text = netlist.read_text(errors="replace").replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise RuleError(f"{netlist} holds no subcircuit {name}, so the GDS is not the layout of that netlist")
+
+
+def same_circuit(cell, netlist):
+    """The GDS must be the layout of the netlist: every port of its subcircuit is labelled in the top cell."""
+    labelled = {label.text.upper() for label in cell.labels}
+    missing = [port for port in ports(netlist, cell.name) if port.upper() not in labelled]
+    if missing:
+        raise RuleError(f"ports {' '.join(missing)} of {cell.name} in {netlist} have no label in the GDS")
+
+
+def check(path, cell_name=None, netlist=None):
     cell = load(path, cell_name)
     if not cell.get_polygons():
         raise RuleError(f"cell {cell.name} in {path} holds no shapes")
+    if netlist:
+        same_circuit(cell, netlist)
     return tie_violations(cell) + spacing_violations(cell)
 
 
@@ -176,9 +200,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure, by default the only top cell")
+    parser.add_argument("--netlist", help="netlist whose subcircuit of the same name the GDS must lay out")
     options = parser.parse_args(argv)
     try:
-        violations = check(options.gds, options.cell)
+        violations = check(options.gds, options.cell, options.netlist)
     except RuleError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

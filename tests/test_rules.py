@@ -6,10 +6,12 @@ from layout import rules
 METAL1, METAL2, METAL5, TOPMETAL2 = (8, 0), (10, 0), (67, 0), (134, 0)
 
 
-def write(tmp_path, shapes, name="case"):
-    """Writes one top cell of (layer, x0, y0, x1, y1) rectangles."""
+def write(tmp_path, shapes, name="case", labels=()):
+    """Writes one top cell of (layer, x0, y0, x1, y1) rectangles and port labels on Metal1."""
     library = gdstk.Library()
     cell = library.new_cell(name)
+    for text in labels:
+        cell.add(gdstk.Label(text, (0, 0), layer=8, texttype=25))
     for (number, datatype), *corners in shapes:
         cell.add(gdstk.rectangle(corners[:2], corners[2:], layer=number, datatype=datatype))
     path = tmp_path / f"{name}.gds"
@@ -115,6 +117,40 @@ def test_violations_are_counted(tmp_path, capsys):
     path = write(tmp_path, nmos_and_tie(25) + [(METAL1, 0, 0, 5, 0.5), (METAL1, 0, 0.6, 5, 0.8)])
     assert rules.main([str(path)]) == 0
     assert capsys.readouterr().out.strip().splitlines()[-1] == "violations = 2"
+
+
+# THE NETLIST OF THE SAME CIRCUIT
+def netlist(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_gds_of_the_netlist_is_measured(tmp_path, capsys):
+    path = write(tmp_path, [(METAL1, 0, 0, 5, 0.5)], labels=("VDD", "OUT"))
+    cells = netlist(tmp_path, "* extracted\n.subckt case VDD\n+ OUT\nX1 OUT VDD VDD rppd l=1u w=1u\n.ends case\n")
+    assert rules.main([str(path), "--netlist", str(cells)]) == 0
+    assert capsys.readouterr().out.strip() == "violations = 0"
+
+
+def test_unlabelled_port_fails(tmp_path):
+    path = write(tmp_path, [(METAL1, 0, 0, 5, 0.5)], labels=("VDD",))
+    cells = netlist(tmp_path, ".subckt case VDD OUT\n.ends case\n")
+    with pytest.raises(rules.RuleError, match="ports OUT of case"):
+        rules.check(path, netlist=cells)
+
+
+def test_netlist_of_another_cell_fails(tmp_path):
+    path = write(tmp_path, [(METAL1, 0, 0, 5, 0.5)], labels=("VDD",))
+    cells = netlist(tmp_path, ".subckt other VDD\n.ends other\n")
+    with pytest.raises(rules.RuleError, match="no subcircuit case"):
+        rules.check(path, netlist=cells)
+
+
+def test_missing_netlist_fails(tmp_path):
+    path = write(tmp_path, [(METAL1, 0, 0, 5, 0.5)])
+    with pytest.raises(rules.RuleError, match="no netlist"):
+        rules.check(path, netlist=tmp_path / "none.spice")
 
 
 # INPUTS THAT MUST FAIL
