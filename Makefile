@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all figures bench op test pytest rebuild signoff pending plots clean layout layout-png
+.PHONY: all figures bench op test pytest rebuild signoff pending plots clean layout extracted layout-png
 .DEFAULT_GOAL := all
 
 include mk/flicker.mk
@@ -40,7 +40,7 @@ build/size/amp_sizes.spice: build/op/tt.txt $(FLICKER_SIZE_TABLES) $(wildcard fl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rebuild layout
+signoff: rebuild layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -69,6 +69,13 @@ layout: build/layout/vref_core.gds
 build/layout/vref_core.gds: layout/vref_core.py layout/devices.py circuit/vref_core.spice circuit/amp_sizes.spice
 	@mkdir -p $(@D)
 	$(PYTHON) layout/vref_core.py --out $@
+
+# Magic's netlist drops the schematic's selft=0, so the simulated netlist gets it back.
+extracted: build/layout/vref_core.extracted.spice
+
+build/layout/vref_core.extracted.spice: build/layout/vref_core.gds layout/extracted.py
+	signoff extract layout/extract.toml vref_core
+	$(PYTHON) layout/extracted.py build/extracted/vref_core.spice $@
 
 layout-png: doc/img/vref_core_layout.png
 
