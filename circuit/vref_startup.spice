@@ -1,17 +1,29 @@
 .subckt vref_startup VDD VSS KICK VREF OUTB SENSE
 
 * RUN stays low while the core carries no current, and every kick is
-* on. It rises once four times the SENSE current beats the threshold.
+* on. It rises once 16 times the SENSE current beats the threshold.
 * Part of the threshold needs neither the bias nor the core, so no
 * operating point can rest with either of them off.
 * Junction areas and perimeters come from the kit subcircuit (as=0).
 
 * CORE CURRENT SENSE
-xsense SENSE SENSE VDD VDD sg13_hv_pmos w=1u l=10u ; strong inversion, SENSE stays above 1.7 V at 2.7 V
-xcopy1 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u  ; four copies of xsense, to beat the threshold while the kick inflates it
+xsense SENSE SENSE VDD VDD sg13_hv_pmos w=1u l=10u ; 31 nA from the sense unit, VSG near 0.8 V
+xcopy1 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u  ; 16 copies of xsense, to beat the threshold while the kick inflates it
 xcopy2 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
 xcopy3 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
 xcopy4 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy5 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy6 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy7 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy8 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy9 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy10 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy11 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy12 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy13 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy14 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy15 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
+xcopy16 RUN SENSE VDD VDD sg13_hv_pmos w=1u l=10u
 
 * THRESHOLD
 * The bias kick flows through the bias diode, so while it is on the

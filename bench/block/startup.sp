@@ -8,7 +8,7 @@ vref_startup block testbench: ramps, slow ramp, dip and the held dead state with
 .include ../../circuit/vref_startup.spice
 
 .param vdd=3.3
-.param isense=125n
+.param isense=31n
 .temp 27
 .options method=gear reltol=1e-4
 
