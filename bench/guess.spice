@@ -1,6 +1,7 @@
 * A guess for the operating points only. The transients start from zero without it, and every bench
 * voids a run that does not end in the running reference.
+.param guess_sense=0.95
 .nodeset v(vref)=1.2 v(xdut.xcore.vb)=1.04 v(xdut.xcore.e)=0.47 v(xdut.xcore.e2)=0.52
 + v(xdut.xcore.c1)=1.07 v(xdut.xcore.c2)=1.07 v(xdut.xcore.s)=1.4 v(xdut.vcas)=2.4 v(xdut.tail)=1.7
 + v(xdut.outa)=0.49 v(xdut.outb)=0.54 v(xdut.ibt)={vdd-0.75} v(xdut.ibo)={vdd-0.75}
-+ v(xdut.sense)={vdd-0.95}
++ v(xdut.sense)={vdd-guess_sense}

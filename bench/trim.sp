@@ -18,38 +18,58 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
-  reset
 
-  * 13 temperatures, each sweep from 27 C, where the operating point is found most easily
-  dc temp 27 -40 -11.16666
-  let vout = v(vref)
-  let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xstat.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xrefa.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xvu.nsg13_hv_pmos[ids]))*1e9
-  let cold_max = vecmax(vout)
-  let cold_min = vecmin(vout)
-  let cold_mean = mean(vout)
-  let cold_kick = vecmax(kick)
-  set cold_max = "$&cold_max"
-  set cold_min = "$&cold_min"
-  set cold_mean = "$&cold_mean"
-  set cold_kick = "$&cold_kick"
-  dc temp 27 85 9.66666
-  let vout = v(vref)
-  let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xstat.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xrefa.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xvu.nsg13_hv_pmos[ids]))*1e9
-  let vref27 = vout[0]
-  let high = vecmax(vout)
-  if $cold_max gt high
-    let high = $cold_max
+  * A mismatch sample can fall into another state from one guess and not from the other, so a
+  * code that leaves the running reference is swept again from the second guess of SENSE.
+  set running = 0
+  set retried = 0
+  foreach guess 0.95 0.78
+    if $running = 0
+      if $guess = 0.78
+        alterparam guess_sense = 0.78
+        set retried = 1
+      end
+      reset
+
+      * 13 temperatures, each sweep from 27 C, where the operating point is found most easily
+      dc temp 27 -40 -11.16666
+      let vout = v(vref)
+      let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xstat.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xrefa.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xvu.nsg13_hv_pmos[ids]))*1e9
+      let cold_max = vecmax(vout)
+      let cold_min = vecmin(vout)
+      let cold_mean = mean(vout)
+      let cold_kick = vecmax(kick)
+      set cold_max = "$&cold_max"
+      set cold_min = "$&cold_min"
+      set cold_mean = "$&cold_mean"
+      set cold_kick = "$&cold_kick"
+      dc temp 27 85 9.66666
+      let vout = v(vref)
+      let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xstat.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xrefa.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xvu.nsg13_hv_pmos[ids]))*1e9
+      let vref27 = vout[0]
+      let high = vecmax(vout)
+      if $cold_max gt high
+        let high = $cold_max
+      end
+      let low = vecmin(vout)
+      if $cold_min lt low
+        let low = $cold_min
+      end
+
+      * Codes and mismatch move VREF by several percent, so this window only tells the running
+      * reference from the zero-current and latched states.
+      if low ge 1.0 and high le 1.4 and vecmax(kick) le 50 and $cold_kick le 50
+        set running = 1
+      end
+    end
   end
-  let low = vecmin(vout)
-  if $cold_min lt low
-    let low = $cold_min
+  if $retried = 1
+    alterparam guess_sense = 0.95
+  end
+  if $running = 0
+    echo "Error: code $code leaves the running reference in the sweep from both guesses, so this run is void"
   end
   let box = (high - low)/((7*mean(vout) + 7*$cold_mean - vref27)/13)/125*1e6
-  * Codes and mismatch move VREF by several percent, so this window only tells the running reference
-  * from the zero-current and latched states.
-  if low lt 1.0 or high gt 1.4 or vecmax(kick) gt 50 or $cold_kick gt 50
-    echo "Error: code $code leaves the running reference in the sweep, so this run is void"
-  end
   if $code = 0
     set vref_low = "$&vref27"
   end
