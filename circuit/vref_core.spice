@@ -205,7 +205,7 @@ XR2O R2N R2O VSS rppd w=1u l=104.8u
 XR2P R2O T0 VSS rppd w=1u l=57.9u   ; centres R2/R1 on the zero-TC point
 
 * TRIM
-* Units of 0.53% of R2; a set bit opens its switch and adds its units, so VREF rises with the code.
+* Units of 0.55% of R2; a set bit opens its switch and adds its units, so VREF rises with the code.
 XRT0 T0 T1 VSS rppd w=1u l=9.4u
 XRT1A T1 T1A VSS rppd w=1u l=9.4u
 XRT1B T1A T2 VSS rppd w=1u l=9.4u
