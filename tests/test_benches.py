@@ -4,6 +4,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tools import bench
@@ -108,3 +109,63 @@ def test_a_voided_run_fails(tmp_path):
                     'echo "Error: this run is void"\n.endc\n.end\n')
     with pytest.raises(bench.BenchError, match="this run is void"):
         bench.run("void", folder=tmp_path / "run", deck=deck)
+
+
+def line_response(dip, tau, tau_out, rise, edge=1e-6, dt=2e-9, span=100e-6):
+    """Deviation of the line stand-in from 1.2 V after one supply edge, from the exact response of
+    each lag to an input that is linear over a time step. Returns the peak in mV and the last time
+    outside 0.5% in us."""
+    time = np.arange(0, span, dt)
+    high = np.clip(time / edge, 0, 1)
+    if not rise:
+        high = 1 - high
+
+    def lag(signal, constant):
+        if constant == 0:
+            return signal
+        out = np.empty_like(signal)
+        out[0] = signal[0]
+        decay = math.exp(-dt / constant)
+        slopes = np.diff(signal) / dt
+        for i, slope in enumerate(slopes, start=1):
+            out[i] = signal[i] - constant * slope + (out[i - 1] - signal[i - 1] + constant * slope) * decay
+        return out
+
+    difference = high - lag(high, tau)
+    deviation = np.abs(lag(dip * difference * np.where(difference > 0, 0.5, 1.0), tau_out))
+    outside = time[deviation > 0.005 * 1.2]
+    return deviation.max() * 1e3, (outside.max() if len(outside) else 0) * 1e6
+
+
+@pytest.mark.parametrize("low_power, fast", [((60e-3, 1e-6), (20e-3, 8e-6)), ((20e-3, 8e-6), (60e-3, 1e-6))])
+@needs_ngspice
+def test_line_reports_each_step_and_the_worst(tmp_path, low_power, fast):
+    figures = stand_in(tmp_path, "line", "line_dut.spice", dlp=low_power[0], taulp=low_power[1],
+                       dfast=fast[0], taufast=fast[1])
+    dips, recoveries = [], []
+    for mode, (dip, tau) in (("lp", low_power), ("fast", fast)):
+        for load, tau_out in (("1f", 0), ("10p", 200e3 * 10e-12)):
+            for edge in ("rise", "fall"):
+                peak, recover = line_response(dip, tau, tau_out, edge == "rise")
+                assert figures[f"{mode}_{load}_{edge}_dip_mv"] == pytest.approx(peak, rel=0.01)
+                assert figures[f"{mode}_{load}_{edge}_recover_us"] == pytest.approx(recover, abs=0.15)
+                dips.append(peak)
+                recoveries.append(recover)
+    assert figures["dip_mv"] == pytest.approx(max(dips), rel=0.01)
+    assert figures["recover_us"] == pytest.approx(max(recoveries), abs=0.15)
+
+
+@needs_ngspice
+def test_line_step_that_never_returns_reports_its_window(tmp_path):
+    figures = stand_in(tmp_path, "line", "line_dut.spice", shift=10e-3)
+    for mode in ("lp", "fast"):
+        for load in ("1f", "10p"):
+            for edge in ("rise", "fall"):
+                assert figures[f"{mode}_{load}_{edge}_recover_us"] == 100
+    assert figures["recover_us"] == 100
+
+
+@needs_ngspice
+def test_line_voids_a_reference_that_is_not_settled(tmp_path):
+    with pytest.raises(bench.BenchError, match="this run is void"):
+        stand_in(tmp_path, "line", "line_dut.spice", offset=50e-3)
