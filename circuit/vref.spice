@@ -17,8 +17,8 @@ XWVCAS VCAS VSS cparasitic c=10f
 XWTAIL TAIL VSS cparasitic c=10f
 XWOUTA OUTA VSS cparasitic c=10f
 XWOUTB OUTB VSS cparasitic c=10f
-XWIBT IBT VSS cparasitic c=10f
-XWIBO IBO VSS cparasitic c=10f
+XWIBT IBT VDD cparasitic c=10f
+XWIBO IBO VDD cparasitic c=10f
 XWKICK KICK VSS cparasitic c=10f
 XWSENSE SENSE VSS cparasitic c=10f
 .ends vref

@@ -1,22 +1,72 @@
 .subckt vref_amp VDD VSS LP TAIL OUTA OUTB VREF IBT IBO
 
 * MODE
-* LPB is high in fast mode and switches in the extra mirror and second-stage units. A weak
-* inverter into a MIM cap slows its edge to about half a microsecond, so that the units follow
-* the bias currents instead of leading them.
-XILP LPB LP VDD VDD sg13_hv_pmos w=0.5u l=10u
-XILN LPB LP VSS VSS sg13_hv_nmos w=0.5u l=20u
-XCLPB LPB VSS cap_cmim w=16u l=16u   ; 0.4 pF
+* LPB is high and LPD low in fast mode. They switch the extra units of every stage at their sources
+* while the bias currents stay put, so no gate node moves on a mode change. Both come from
+* current-starved inverters at 100 nA into 0.8 pF, so their edges are linear ramps of equal slope
+* that the loop can follow, and two diodes clamp each a little past the switch threshold, so that
+* the nMOS and pMOS switches turn on and off together. LPB's cap returns to VSS and LPD's to VDD, so
+* that each holds its switches off through a supply step in low-power mode.
+XMSP SN IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; 100 nA, as a tail unit
+XMSN SN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; diode for the ramp sinks
+XIFP LPF LP VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIFN LPF LP VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+XILP LPB LP SBP VDD sg13_hv_pmos w=1u l=0.5u
+XILCP SBP IBT VDD VDD sg13_hv_pmos w=6u l=4u ng=3   ; 300 nA, a fast turn-on at start-up
+XILN LPB LP SBN VSS sg13_hv_nmos w=0.5u l=0.5u
+XILCN SBN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; 100 nA
+XILD1 LPB LPB LBC VSS sg13_hv_nmos w=2u l=4u   ; clamp at two VGS
+XILD2 LBC LBC VSS VSS sg13_hv_nmos w=2u l=4u
+XCLPB LPB VSS cap_cmim w=23u l=23u   ; 0.8 pF, about 0.12 V/us
+
+XIDP LPD LPF SDP VDD sg13_hv_pmos w=1u l=0.5u
+XIDCP SDP IBT VDD VDD sg13_hv_pmos w=2u l=4u
+XIDN LPD LPF SDN VSS sg13_hv_nmos w=0.5u l=0.5u
+XIDCN SDN SN VSS VSS sg13_hv_nmos w=6u l=4u ng=3   ; as XILCP
+XIDD1 LPD LPD LDC VDD sg13_hv_pmos w=8u l=1u   ; clamp at two VSG below VDD
+XIDD2 LDC LDC VDD VDD sg13_hv_pmos w=8u l=1u
+XCLPD LPD VDD cap_cmim w=23u l=23u   ; as XCLPB
+
+* BIAS GATES
+* MIM caps tie IBT and IBO to VDD, far above their junction and wire capacitance to VSS, so that
+* they follow a supply step with the pMOS sources instead of starving them.
+XCIBT IBT VDD cap_cmim w=14u l=14u   ; 0.3 pF
+XCIBO IBO VDD cap_cmim w=14u l=14u   ; 0.3 pF
 
 * TAIL SOURCE
-* The bias scales IBT and IBO by five with the mode, so the pMOS sources follow without switches.
-XMBT IBT IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; diode, 100 nA low-power
+XMBT IBT IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; diode, 100 nA
 XMT1 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; six units, 0.6 uA low-power
 XMT2 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u
 XMT3 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u
 XMT4 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u
 XMT5 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u
 XMT6 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u
+XMTF1 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u   ; 24 more units in fast mode, 3.0 uA in all
+XMTF2 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF3 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF4 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF5 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF6 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF7 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF8 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF9 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF10 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF11 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF12 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF13 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF14 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF15 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF16 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF17 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF18 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF19 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF20 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF21 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF22 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF23 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XMTF24 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
+XST FT LPD VDD VDD sg13_hv_pmos w=8u l=0.5u   ; wide, so its drop at 2.4 uA is a few mV
 
 * MIRROR
 * Fast mode adds four more units on each side, so the current density and OUTB stay put, and the
@@ -36,7 +86,7 @@ XSB FB LPB VSS VSS sg13_hv_nmos w=4u l=0.5u
 
 * SECOND STAGE
 * The pull-up carries the divider current plus the nMOS's own minimum at the slow corner.
-XMBO IBO IBO VDD VDD sg13_hv_pmos w=2u l=4u   ; diode, 100 nA low-power
+XMBO IBO IBO VDD VDD sg13_hv_pmos w=2u l=4u   ; diode, 100 nA
 XML1 VREF IBO VDD VDD sg13_hv_pmos w=2u l=4u   ; 15 units, 1.5 uA low-power
 XML2 VREF IBO VDD VDD sg13_hv_pmos w=2u l=4u
 XML3 VREF IBO VDD VDD sg13_hv_pmos w=2u l=4u
@@ -52,6 +102,67 @@ XML12 VREF IBO VDD VDD sg13_hv_pmos w=2u l=4u
 XML13 VREF IBO VDD VDD sg13_hv_pmos w=2u l=4u
 XML14 VREF IBO VDD VDD sg13_hv_pmos w=2u l=4u
 XML15 VREF IBO VDD VDD sg13_hv_pmos w=2u l=4u
+XMLF1 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u   ; 60 more units in fast mode, 7.5 uA in all
+XMLF2 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF3 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF4 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF5 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF6 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF7 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF8 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF9 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF10 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF11 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF12 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF13 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF14 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF15 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF16 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF17 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF18 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF19 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF20 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF21 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF22 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF23 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF24 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF25 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF26 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF27 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF28 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF29 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF30 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF31 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF32 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF33 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF34 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF35 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF36 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF37 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF38 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF39 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF40 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF41 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF42 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF43 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF44 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF45 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF46 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF47 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF48 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF49 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF50 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF51 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF52 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF53 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF54 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF55 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF56 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF57 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF58 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF59 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XMLF60 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
+XSL FL LPD VDD VDD sg13_hv_pmos w=20u l=0.5u   ; wide, so its drop at 6 uA is a few mV
 XMN2 VREF OUTB VSS VSS sg13_hv_nmos w=w_mirror l='l_mirror/4'   ; same density as the mirror at 1.24 uA
 XMN2F1 VREF OUTB F2 VSS sg13_hv_nmos w=w_mirror l='l_mirror/4'   ; five more units in fast mode
 XMN2F2 VREF OUTB F2 VSS sg13_hv_nmos w=w_mirror l='l_mirror/4'

@@ -8,6 +8,9 @@
 * subcircuit computes them from w and ng.
 
 * BETA MULTIPLIER
+* A MIM cap ties PG to VDD, so that the pMOS mirrors keep their VSG through a supply step and
+* neither the bias nor VCAS starves.
+xcpg PG VDD cap_cmim w=14u l=14u                   ; 0.3 pF
 xp3 PG PG VDD VDD sg13_hv_pmos w=8u l=4u ng=1      ; weak inversion at 50 nA, long for mirror accuracy
 xp4 KICK PG VDD VDD sg13_hv_pmos w=8u l=4u ng=1    ; equal to xp3
 xn1 KICK KICK VSS VSS sg13_hv_nmos w=8u l=4u ng=1  ; W/L 2 keeps 50 nA in weak inversion
@@ -26,40 +29,19 @@ xrep VCAS VCAS VX VSS sg13_hv_nmos w=2u l=6.6u ng=1 ; core cascode W/L scaled by
 xrs VX VY VSS rhigh w=0.5u l=36u b=44             ; PTAT part of VX, same legs as xr
 xqv VY VY VSS VSS npn13G2 Nx=1 selft=0             ; CTAT part of VX, selft off as it stalls at zero current
 
-* MODE INVERTER
-xlpp LPB LP VDD VDD sg13_hv_pmos w=0.5u l=0.5u
-xlpn LPB LP VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-
-* IBT SINK
-xt0 IBT NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2  ; always on, 100 nA, two fingers of xn5
-xt1 IBT NB DT1 VSS sg13_hv_nmos w=16u l=4u ng=2
-xt2 IBT NB DT2 VSS sg13_hv_nmos w=16u l=4u ng=2
-xt3 IBT NB DT3 VSS sg13_hv_nmos w=16u l=4u ng=2
-xt4 IBT NB DT4 VSS sg13_hv_nmos w=16u l=4u ng=2
-xst1 DT1 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u     ; in the source, so no drain node shares its charge with the output
-xst2 DT2 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
-xst3 DT3 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
-xst4 DT4 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
-
-* IBO SINK
-xo0 IBO NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2
-xo1 IBO NB DO1 VSS sg13_hv_nmos w=16u l=4u ng=2
-xo2 IBO NB DO2 VSS sg13_hv_nmos w=16u l=4u ng=2
-xo3 IBO NB DO3 VSS sg13_hv_nmos w=16u l=4u ng=2
-xo4 IBO NB DO4 VSS sg13_hv_nmos w=16u l=4u ng=2
-xso1 DO1 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
-xso2 DO2 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
-xso3 DO3 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
-xso4 DO4 LPB VSS VSS sg13_hv_nmos w=1u l=0.5u
+* IBT AND IBO SINKS
+* The amplifier switches its own units with the mode, so both sinks carry 100 nA in either mode and
+* LP goes no further than the port.
+xt IBT NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2   ; two fingers of xn5
+xo IBO NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2
 
 * WIRE LOADS
 xcw1 KICK VSS cparasitic c=5f
-xcw2 PG VSS cparasitic c=10f
+xcw2 PG VDD cparasitic c=10f
 xcw3 NR VSS cparasitic c=3f
 xcw4 NB VSS cparasitic c=10f
 xcw5 VCAS VSS cparasitic c=20f
-xcw6 IBT VSS cparasitic c=15f
-xcw7 IBO VSS cparasitic c=15f
-xcw8 LPB VSS cparasitic c=5f
+xcw6 IBT VDD cparasitic c=15f
+xcw7 IBO VDD cparasitic c=15f
 
 .ends vref_bias
