@@ -16,8 +16,8 @@ XWVCAS VCAS 0 cparasitic c=10f
 XWTAIL TAIL 0 cparasitic c=10f
 XWOUTA OUTA 0 cparasitic c=10f
 XWOUTB OUTB 0 cparasitic c=10f
-XWIBT IBT 0 cparasitic c=10f
-XWIBO IBO 0 cparasitic c=10f
+XWIBT IBT VDD cparasitic c=10f
+XWIBO IBO VDD cparasitic c=10f
 XWKICK KICK 0 cparasitic c=10f
 XWSENSE SENSE 0 cparasitic c=10f
 CLOAD VREF 0 10p

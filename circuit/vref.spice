@@ -11,7 +11,7 @@ XBIAS VDD VSS LP IBT IBO VCAS KICK vref_bias
 XSTART VDD VSS KICK VREF OUTB SENSE vref_startup
 
 * WIRE LOADS
-* Routes between the blocks, about 100 um each on Metal2.
+* Routes between the blocks, about 100 um each on Metal2. IBT and IBO run between VDD shields.
 XWVREF VREF VSS cparasitic c=15f
 XWVCAS VCAS VSS cparasitic c=10f
 XWTAIL TAIL VSS cparasitic c=10f

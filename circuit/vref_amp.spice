@@ -13,7 +13,7 @@ XIFP LPF LP VDD VDD sg13_hv_pmos w=1u l=0.5u
 XIFN LPF LP VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
 XILP LPB LP SBP VDD sg13_hv_pmos w=1u l=0.5u
-XILCP SBP IBT VDD VDD sg13_hv_pmos w=6u l=4u ng=3   ; 300 nA, a fast turn-on at start-up
+XILCP SBP IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; 100 nA
 XILN LPB LP SBN VSS sg13_hv_nmos w=0.5u l=0.5u
 XILCN SBN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; 100 nA
 XILD1 LPB LPB LBC VSS sg13_hv_nmos w=2u l=4u   ; clamp at two VGS
@@ -21,18 +21,12 @@ XILD2 LBC LBC VSS VSS sg13_hv_nmos w=2u l=4u
 XCLPB LPB VSS cap_cmim w=23u l=23u   ; 0.8 pF, about 0.12 V/us
 
 XIDP LPD LPF SDP VDD sg13_hv_pmos w=1u l=0.5u
-XIDCP SDP IBT VDD VDD sg13_hv_pmos w=2u l=4u
+XIDCP SDP IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; 100 nA
 XIDN LPD LPF SDN VSS sg13_hv_nmos w=0.5u l=0.5u
-XIDCN SDN SN VSS VSS sg13_hv_nmos w=6u l=4u ng=3   ; as XILCP
+XIDCN SDN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; 100 nA
 XIDD1 LPD LPD LDC VDD sg13_hv_pmos w=8u l=1u   ; clamp at two VSG below VDD
 XIDD2 LDC LDC VDD VDD sg13_hv_pmos w=8u l=1u
 XCLPD LPD VDD cap_cmim w=23u l=23u   ; as XCLPB
-
-* BIAS GATES
-* MIM caps tie IBT and IBO to VDD, far above their junction and wire capacitance to VSS, so that
-* they follow a supply step with the pMOS sources instead of starving them.
-XCIBT IBT VDD cap_cmim w=14u l=14u   ; 0.3 pF
-XCIBO IBO VDD cap_cmim w=14u l=14u   ; 0.3 pF
 
 * TAIL SOURCE
 XMBT IBT IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; diode, 100 nA
@@ -42,7 +36,7 @@ XMT3 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u
 XMT4 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u
 XMT5 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u
 XMT6 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u
-XMTF1 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u   ; 24 more units in fast mode, 3.0 uA in all
+XMTF1 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u   ; 24 more in fast mode, 3.0 uA in all; a quarter of the gate area, so FT couples less into IBT
 XMTF2 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
 XMTF3 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
 XMTF4 TAIL IBT FT VDD sg13_hv_pmos w=1u l=2u
@@ -102,7 +96,7 @@ XML12 VREF IBO VDD VDD sg13_hv_pmos w=2u l=4u
 XML13 VREF IBO VDD VDD sg13_hv_pmos w=2u l=4u
 XML14 VREF IBO VDD VDD sg13_hv_pmos w=2u l=4u
 XML15 VREF IBO VDD VDD sg13_hv_pmos w=2u l=4u
-XMLF1 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u   ; 60 more units in fast mode, 7.5 uA in all
+XMLF1 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u   ; 60 more in fast mode, 7.5 uA in all; a quarter of the gate area, so FL couples less into IBO
 XMLF2 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
 XMLF3 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
 XMLF4 VREF IBO FL VDD sg13_hv_pmos w=1u l=2u
@@ -172,10 +166,11 @@ XMN2F5 VREF OUTB F2 VSS sg13_hv_nmos w=w_mirror l='l_mirror/4'
 XS2 F2 LPB VSS VSS sg13_hv_nmos w=20u l=0.5u
 
 * COMPENSATION
-* Sized with the loop bench in both modes at every corner. The collector pole moves with neither
-* mode nor bias, so the zero is placed below it rather than Cc grown.
-XCC VREF CZ cap_cmim w=58u l=58u   ; 5 pF
-XRZ CZ OUTB VSS rppd w=1u l=400u   ; 103 kOhm, its zero sits below the collector pole
+* Sized with the loop bench in fast mode at the slow corner, with the array's C2 and VB wiring
+* estimated in the core. Those poles move with neither mode nor bias. A larger Rz puts the zero so
+* low that fast mode crosses over near them, so Cc is grown instead.
+XCC VREF CZ cap_cmim w=75u l=75u   ; 8.4 pF
+XRZ CZ OUTB VSS rppd w=1u l=400u   ; 103 kOhm
 
 * WIRE LOADS
 XWOA OUTA VSS cparasitic c=5f

@@ -8,9 +8,6 @@
 * subcircuit computes them from w and ng.
 
 * BETA MULTIPLIER
-* A MIM cap ties PG to VDD, so that the pMOS mirrors keep their VSG through a supply step and
-* neither the bias nor VCAS starves.
-xcpg PG VDD cap_cmim w=14u l=14u                   ; 0.3 pF
 xp3 PG PG VDD VDD sg13_hv_pmos w=8u l=4u ng=1      ; weak inversion at 50 nA, long for mirror accuracy
 xp4 KICK PG VDD VDD sg13_hv_pmos w=8u l=4u ng=1    ; equal to xp3
 xn1 KICK KICK VSS VSS sg13_hv_nmos w=8u l=4u ng=1  ; W/L 2 keeps 50 nA in weak inversion
@@ -36,6 +33,8 @@ xt IBT NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2   ; two fingers of xn5
 xo IBO NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2
 
 * WIRE LOADS
+* PG, IBT and IBO run between VDD shields, so their capacitance returns to VDD and they follow a
+* supply step.
 xcw1 KICK VSS cparasitic c=5f
 xcw2 PG VDD cparasitic c=10f
 xcw3 NR VSS cparasitic c=3f

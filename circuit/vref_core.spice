@@ -261,10 +261,12 @@ XMPA OUTA C2 TAIL TAIL sg13_hv_pmos w=w_pair l=l_pair
 XMPB OUTB C1 TAIL TAIL sg13_hv_pmos w=w_pair l=l_pair
 
 * WIRE LOADS
-XWC1 C1 VSS cparasitic c=15f
-XWC2 C2 VSS cparasitic c=15f
+* Each npn cell's own collector and base wiring adds about 2 and 3 fF beyond the device model, and
+* the minimum-width Metal4 straps across the array about 0.1 fF/um to the substrate.
+XWC1 C1 VSS cparasitic c=65f   ; 15 fF route, 16 cells, 180 um strap
+XWC2 C2 VSS cparasitic c=335f   ; 15 fF route, 128 cells, 640 um strap
 XWS S VSS cparasitic c=10f
-XWB VB VSS cparasitic c=20f
+XWB VB VSS cparasitic c=500f   ; 20 fF route, 144 cells, 960 um strap
 XWE E VSS cparasitic c=10f
 XWE2 E2 VSS cparasitic c=10f
 XWT TAIL VSS cparasitic c=5f
