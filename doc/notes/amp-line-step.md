@@ -23,6 +23,7 @@ With the 16-unit core a second path appears. xpv's drain junction couples VDD in
 
 - MIM caps of 1 pF from PG, IBT and IBO to VDD brought the worst dip at slow to 27 mV (8-unit core), and 0.3 pF brought it to 35 mV. Each node must then be discharged by its 50 to 100 nA sink at start-up, and fast-mode start-up at slow rose past the 30 us budget. With the 16-unit core, 0.3 pF on each node and 0.5 pF from VCAS to VSS brought the worst dip at slow from 146 mV to 47 mV, but fast-mode start-up at slow took 40.4 us (row 40 us) and the startup bench stopped with a time step too small at the fast corner. With the VCAS cap alone the bench stopped the same way at both slow and fast.
 - A C1 load equal to C2's, in a copy of the core's wire loads, halved the worst dip at slow (322 to 145 mV). That is a layout matter of the array and is not changed here.
+- The landed start-up does not release with the 16-unit core, and it kicks again during a fall at slow. With its pull-up copies grown fourfold, in a copy outside the configuration, the worst dip is 154 mV at tt and 202 mV at slow. Adding 0.5 pF from VCAS to VSS then gives 51 mV at tt and 78 mV at slow. Start-up takes 24.6 and 21.7 us at fast and 39.2 and 36.9 us at slow (low-power, fast), so fast mode at slow is past its 30 us budget. With the landed start-up the same cap stops the startup bench, so it is not in the circuit.
 
 ## Figures
 
