@@ -32,3 +32,6 @@ On the 8-unit core the starved ramps gave 8.1, 13.1 and 9.6 mV at tt, slow and f
 ## Still open
 
 The `mode_step` row (12 mV) is met at slow and missed at tt and fast, and it is listed in `signoff/pending`. The switches turn on where LPB passes the nMOS threshold and LPD passes the pMOS threshold, and the two thresholds differ from corner to corner, so equal ramps match the switches only roughly. A faster turn-on ramp (300 nA) shortened fast-mode start-up but raised the step at tt to 37.8 mV, so it was not kept.
+
+The landed start-up does not release with the 16-unit core, and its kicks act on OUTB and VREF during the changes. With its pull-up copies grown fourfold, in a copy outside the configuration, the function bench gives 9.2 mV at tt, 19.4 mV at slow and 13.4 mV at fast (all on the change to low-power mode). At slow the pMOS units then turn off about 2 us after the nMOS units (LPB and LPD both ramp at 0.058 V/us there). Pulling the LPD clamp 70 mV closer to VDD (clamp diodes of W/L 32) made every corner worse (12 to 37 mV), so it was not kept. The next step is a turn-off that does not depend on two thresholds, for example one ramp that drives both switch types through matched devices.
+
