@@ -11,14 +11,14 @@ XBIAS VDD VSS LP IBT IBO VCAS KICK vref_bias
 XSTART VDD VSS KICK VREF OUTB SENSE vref_startup
 
 * WIRE LOADS
-* Routes between the blocks, about 100 um each on Metal2.
+* Routes between the blocks, about 100 um each on Metal2. IBT and IBO run between VDD shields.
 XWVREF VREF VSS cparasitic c=15f
 XWVCAS VCAS VSS cparasitic c=10f
 XWTAIL TAIL VSS cparasitic c=10f
 XWOUTA OUTA VSS cparasitic c=10f
 XWOUTB OUTB VSS cparasitic c=10f
-XWIBT IBT VSS cparasitic c=10f
-XWIBO IBO VSS cparasitic c=10f
+XWIBT IBT VDD cparasitic c=10f
+XWIBO IBO VDD cparasitic c=10f
 XWKICK KICK VSS cparasitic c=10f
 XWSENSE SENSE VSS cparasitic c=10f
 .ends vref
