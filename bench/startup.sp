@@ -45,7 +45,10 @@ foreach case $cases
     set stop = 1500u
   end
   reset
-  alter @n.xdut.xcore.xmpb.nsg13_hv_pmos[delvto] = $offset
+  * The offset goes on the mirror's output device, because the extracted pair keeps no device name.
+  * The mirror's gm is 1.19 to 1.26 times the pair's over the corners, so 3 mV there is 3.6 to 3.8 mV
+  * at the input.
+  alter @n.xdut.xamp.xmnb.nsg13_hv_nmos[delvto] = $offset
   tran 0.2u $stop 0 $step uic
 
   * Settled is the value at the end, held to 1.200 V +-2%; the time counts from the ramp or the dip.

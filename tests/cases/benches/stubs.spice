@@ -1,5 +1,5 @@
 * Kit devices under the names that the benches read, all off, so a stand-in reference has a start-up
-* current of zero and an input pair to offset.
+* current of zero and an amplifier mirror to offset.
 .subckt stub_start VDD VSS
 XKICKB VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
 XKICKO VDD VSS VSS VSS sg13_hv_nmos w=0.5u l=1u
@@ -10,6 +10,6 @@ XREFA VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
 XVU VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
 .ends stub_start
 
-.subckt stub_core VDD VSS
-XMPB VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
-.ends stub_core
+.subckt stub_amp VDD VSS
+XMNB VDD VSS VSS VSS sg13_hv_nmos w=0.5u l=1u
+.ends stub_amp
