@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification and the locked limits, and a
-second reading added one case about start-up under amplifier offset. Each finding is kept below with
-the run or test that covers it. Figures come from the schematic of the whole reference (signoff run of
-``signoff/vref.toml``), unless a row says otherwise.
+The plan was reviewed before design work against the specification and the locked limits (findings 1
+to 8), and again after the first landing, with short runs on the landed circuit (findings 9 to 16).
+The design work added one case of its own, start-up under amplifier offset (D1). Each is kept below
+with the run or test that covers it. Figures of findings 1 to 8 and D1 come from the schematic of the
+whole reference, and figures of findings 9 to 16 say whether they come from the schematic or the
+extracted core and name their run.
 
 .. list-table::
    :header-rows: 1
@@ -78,12 +80,12 @@ the run or test that covers it. Figures come from the schematic of the whole ref
        current is taken from a transient.
      - checks in the dc, noise, psrr, loop and trim benches, and in the startup, iq and function
        transients; ``tests/test_benches.py`` shows that a voided run fails.
-   * - 9
+   * - D1
      - With the core off, the amplifier sees only its own offset. An offset that raises OUTB lets the
        output nMOS sink tens of uA, so a kick of a few uA on VREF alone leaves VREF at 0 V on about
        half of all dies.
      - blocking
      - The start-up senses core current through a cascoded npn13G2 unit beside Q1 (SENSE), and until
        it flows it pulls OUTB low as well as lifting VREF and the bias.
-     - startup bench cases with +3 mV and -3 mV forced on the input pair (rows
-       ``startup_offset_pos`` and ``startup_offset_neg`` of our own configuration).
+     - startup bench cases with +3 mV and -3 mV forced on the amplifier's mirror, 3.6 to 3.8 mV at
+       the input (rows ``startup_offset_pos`` and ``startup_offset_neg`` of our own configuration).

@@ -238,3 +238,12 @@ def test_line_step_that_never_returns_reports_its_window(tmp_path):
 def test_line_voids_a_reference_that_is_not_settled(tmp_path):
     with pytest.raises(bench.BenchError, match="this run is void"):
         stand_in(tmp_path, "line", "line_dut.spice", offset=50e-3)
+
+
+def test_deck_without_a_core_cannot_take_another(tmp_path):
+    core = tmp_path / "extracted.spice"
+    core.write_text(".subckt vref_core VDD VSS\n.ends vref_core\n")
+    deck = tmp_path / "plain.sp"
+    deck.write_text("* plain\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(bench.BenchError, match="neither"):
+        bench.run("plain", folder=tmp_path / "run", deck=deck, core=core)

@@ -80,9 +80,13 @@ def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, de
     # The last .param wins, so the corner's supply follows the deck's own default.
     body = re.sub(r"(?im)^\.end\s*$", "", deck.read_text().split("\n", 1)[1])
     if core:
-        body, count = re.subn(r"(?m)^\.include circuit/vref\.spice$", f".include {with_core(folder, core)}", body)
-        if count != 1:
-            raise BenchError(f"{deck.name} does not include circuit/vref.spice, so it cannot take another core")
+        if not Path(core).is_file():
+            raise BenchError(f"no core netlist {core}")
+        body, whole = re.subn(r"(?m)^\.include circuit/vref\.spice$", lambda _: f".include {with_core(folder, core)}", body)
+        body, alone = re.subn(r"(?m)^\.include circuit/vref_core\.spice$", f".include {Path(core).resolve()}", body)
+        if whole + alone != 1:
+            raise BenchError(f"{deck.name} includes neither circuit/vref.spice nor circuit/vref_core.spice once, "
+                             "so it cannot take another core")
     supply = corner(corner_name)["vdd"] if vdd is None else vdd
     (folder / "run.sp").write_text("\n".join(text) + "\n" + body + f"\n.param vdd={supply}\n.end\n")
 
