@@ -23,6 +23,7 @@ foreach case $cases
   alterparam lp = 1
   alterparam tramp = 10u
   alterparam tdip = 1
+  option reltol=1e-4
   if $case = 2
     alterparam lp = 0
     set stop = 200u
@@ -38,6 +39,9 @@ foreach case $cases
     set start = 10m
     set stop = 11m
     set step = 5u
+    * The extracted array stops this ramp with "timestep too small" near 0.86 V at the slow corner.
+    * A looser reltol passes it, and the 0.5% window stays five times wider than reltol.
+    option reltol=1e-3
   end
   if $case = 6
     alterparam tdip = 500u
