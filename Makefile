@@ -1,6 +1,6 @@
 # geode-vref: the reference at typical by default, one bench with make bench, everything with make test.
 PYTHON ?= python3
-BENCHES := dc trim noise iq psrr startup loop function line
+BENCHES := dc trim noise iq psrr startup loop function line core
 BENCH ?= dc
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -14,8 +14,10 @@ include mk/flicker.mk
 all: figures
 
 # REFERENCE AT TYPICAL
-figures:
-	@for bench in $(BENCHES); do $(PYTHON) tools/bench.py $$bench --corner tt || exit 1; done
+EXTRACTED := build/layout/vref_core.extracted.spice
+
+figures: extracted
+	@for bench in $(BENCHES); do $(PYTHON) tools/bench.py $$bench --corner tt --core $(EXTRACTED) || exit 1; done
 
 # ONE BENCH AT ONE CORNER
 bench:
@@ -71,9 +73,9 @@ build/layout/vref_core.gds: layout/vref_core.py layout/devices.py circuit/vref_c
 	$(PYTHON) layout/vref_core.py --out $@
 
 # Magic's netlist drops the schematic's selft=0, so the simulated netlist gets it back.
-extracted: build/layout/vref_core.extracted.spice
+extracted: $(EXTRACTED)
 
-build/layout/vref_core.extracted.spice: build/layout/vref_core.gds layout/extracted.py
+$(EXTRACTED): build/layout/vref_core.gds layout/extracted.py
 	signoff extract layout/extract.toml vref_core
 	$(PYTHON) layout/extracted.py build/extracted/vref_core.spice $@
 

@@ -23,7 +23,7 @@ foreach case $cases
   alterparam lp = 1
   alterparam tramp = 10u
   alterparam tdip = 1
-  option reltol=1e-4
+  set tolerance = 1e-4
   if $case = 2
     alterparam lp = 0
     set stop = 200u
@@ -41,7 +41,7 @@ foreach case $cases
     set step = 5u
     * The extracted array stops this ramp with "timestep too small" near 0.86 V at the slow corner.
     * A looser reltol passes it, and the 0.5% window stays five times wider than reltol.
-    option reltol=1e-3
+    set tolerance = 1e-3
   end
   if $case = 6
     alterparam tdip = 500u
@@ -49,6 +49,7 @@ foreach case $cases
     set stop = 1500u
   end
   reset
+  option reltol=$tolerance
   * The offset goes on the mirror's output device, because the extracted pair keeps no device name.
   * The mirror's gm is 1.19 to 1.26 times the pair's over the corners, so 3 mV there is 3.6 to 3.8 mV
   * at the input.
