@@ -14,7 +14,7 @@ The other pins are fed as the rest of the reference would feed them:
 
 ## Cause
 
-SENSE is the drain of the sense unit's cascode. Left open, the sense unit saturates and its base current loads VB, so the balance lands tens of millivolts away from the whole loop's. With a copy of xsense the sense unit's collector sits where it does in the whole reference.
+SENSE is the drain of the sense unit's cascode. Left open, the sense unit saturates and its base current loads VB. With SENSE open the core bench gives a balance of 1.1821 V at code 8 instead of 1.1978 V and chooses code 14 at 8.01 ppm/C instead of code 9 (typical, schematic, the bench deck without XSENSE). With a copy of xsense the sense unit's collector sits where it does in the whole reference.
 
 ## Method
 

@@ -25,4 +25,21 @@ The npn draw alone spreads the code by 4.1 codes (one sigma) and reaches both en
 
 Each site now holds 16 units (Q1 of 16, Q2 of 128), every unit its own instance so that the layout places it by name, which averages the area draw over four times as many instances. The trim unit grew with R2 (see the note on the zero-TC point), so a code is now 0.55% of R2.
 
+The same split on the 16-unit core, seeds 1 to 10 at typical:
+
+| seed | npn only: code | tc_ppm | MOS, resistors, capacitors: code | tc_ppm |
+|---|---|---|---|---|
+| 1 | 9 | 7.45 | 9 | 6.80 |
+| 2 | 10 | 6.74 | 8 | 7.74 |
+| 3 | 6 | 8.23 | 9 | 6.12 |
+| 4 | 7 | 8.60 | 9 | 6.60 |
+| 5 | 8 | 7.55 | 8 | 8.08 |
+| 6 | 14 | 7.25 | 9 | 6.60 |
+| 7 | 11 | 8.15 | 10 | 6.33 |
+| 8 | 11 | 7.19 | 11 | 6.66 |
+| 9 | 8 | 6.66 | 8 | 6.72 |
+| 10 | 7 | 7.56 | 10 | 7.32 |
+
+The npn draw now spreads the code by 2.4 codes of 0.55% (1.3% of R2) against 4.1 codes of 0.51% (2.1%) before, and the MOS and resistor draws by 1.0 code.
+
 Over the same 30 seeds at typical the codes run from 1 to 14 (2.74 codes one sigma, about 1.5% of the PTAT term against 2.5% before), no sample takes an end code, and the box coefficient after trim is 6.0 to 8.7 ppm/C, worst at sample 28 (`signoff sim signoff/vref.toml trim --samples 30`, typical, schematic). The spread is near the trim reach, so a future change that shrinks the trim range or biases the codes should be checked against these samples.
