@@ -88,8 +88,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   * FINE BALANCE AT EACH TEMPERATURE
   * Nine points 5 mV apart around the coarse balance, wide enough for the drift of a code far from
-  * the flattest. The root of the quadratic through the two bracketing points and their nearer
-  * neighbour keeps the interpolation error to a few microvolts.
+  * the flattest. The root of the quadratic through the two bracketing points and the point below
+  * them (above, at the foot of the window) keeps the interpolation error to a few microvolts.
   let low_v = 0.005*floor(centre/0.005 + 0.5) - 0.02
   let high_v = low_v + 0.0401
   set centre = "$&centre"

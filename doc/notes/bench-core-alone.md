@@ -18,7 +18,7 @@ SENSE is the drain of the sense unit's cascode. Left open, the sense unit satura
 
 ## Method
 
-A coarse sweep of VREF from 1.05 to 1.35 V in 30 mV steps at 27 C brackets the balance of each code. Nine points 5 mV apart around it are then swept against temperature, and the balance at each temperature is the root of the quadratic through the two bracketing points and the nearer neighbour. A run prints an `Error:` line, which voids it, when a code has no balance in the coarse range or at any temperature within 20 mV of its coarse balance. The known-answer test gives the bench a stand-in core whose balance is known at every code and temperature and whose drain currents are exponential in VREF. It must find the flat code at both ends and in between, the box coefficient within 1% and the balance within 20 uV, and a stand-in with no balance in range must fail.
+A coarse sweep of VREF from 1.05 to 1.35 V in 30 mV steps at 27 C brackets the balance of each code. Nine points 5 mV apart around it are then swept against temperature, and the balance at each temperature is the root of the quadratic through the two bracketing points and the point below them. A run prints an `Error:` line, which voids it, when a code has no balance in the coarse range or at any temperature within 20 mV of its coarse balance. The known-answer test gives the bench a stand-in core whose balance is known at every code and temperature and whose drain currents are exponential in VREF. It must find the flat code at both ends and in between, the box coefficient within 1% and the balance within 20 uV, and a stand-in with no balance in range must fail.
 
 ## Results
 
