@@ -18,7 +18,9 @@ vref_startup block testbench: ramps, slow ramp, dip and the held dead state with
 *   VREF/1.12 and collapsing as SENSE nears VSS.
 * - OUTB: the first stage. With no core current it sources OFFSET from
 *   the moment VDD rises, as an amplifier whose offset points the wrong
-*   way. With core current it regulates VREF to 1.2 V.
+*   way. With core current it regulates VREF to 1.2 V. The change-over
+*   sits at ISENSE/125, which is the same core current whatever share
+*   of Q1 the sense unit carries.
 * - the second stage: a real nMOS on OUTB, a real pMOS load mirrored
 *   from the IBO diode (15 times, 1.5 uA low-power), 5 pF Miller cap.
 * - VREF: 10 pF and the divider, 4.8 MOhm end to end (0.25 uA at 1.2 V).
@@ -36,7 +38,7 @@ vsense SENSE SENSEQ 0
 bnpn SENSEQ 0 i = {isense}*exp(min((v(VREF)-1.2)/0.0295, 3))*(1-exp(-max(v(SENSEQ),0)/0.05))
 
 bamp 0 OUTB i = {offset}*(1-exp(-max(v(VDD)-v(OUTB),0)/0.1))
-+ * (i(vsense)/(i(vsense)+1n)*tanh((v(VREF)-1.2)/0.3) + 1n/(i(vsense)+1n))
++ * (i(vsense)/(i(vsense)+{isense/125})*tanh((v(VREF)-1.2)/0.3) + {isense/125}/(i(vsense)+{isense/125}))
 xsecond VREF OUTB 0 0 sg13_hv_nmos w=2u l=1u
 ccomp OUTB VREF 5p
 cout VREF 0 10p

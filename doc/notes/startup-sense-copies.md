@@ -22,3 +22,9 @@ We also tried shorter copies with the same W/L, because the 16 gates slow the fa
 | dip_us | 8.1 | 12.2 | 5.1 |
 
 The table is from `signoff sim signoff/vref.toml startup --corner tt|slow|fast` on the schematic with the final core. Every row is met. Fast mode at the slow corner takes 32.1 us against a limit of 40 us. RUN is released about 4 us after VREF first reaches 1.2 V there, while 31 nA discharges the copies' gates, and the settling after the kicks stop adds the rest.
+
+## Block testbench
+
+The block testbench models the core by a sense current that is ISENSE at VREF of 1.2 V, and its stand-in first stage drives OUTB the wrong way until that current passes a fixed 1 nA. With ISENSE at 31 nA the knee lay at a four times larger share of the core current, and the ramp and fast rigs stayed at 0.81 and 0.09 V with every kick on (1.1 ms run, typical). The knee is now ISENSE/125, the same core current as before. With it the block testbench gives 25.0 us for the ramp, 19.7 us in fast mode and 6.8 us after the dip, and the held dead state still drives 458 nA into KICK and 2.30 uA into VREF with RUN at 10 mV (7.6 uV with four copies, from the leakage of the extra copies).
+
+The slow-ramp rig ends at 0.643 V with the kicks on. It does so with the landed start-up and 125 nA as well (same testbench, same figures), so it is a limit of the stand-in rather than of the 16 copies. The startup bench's own slow ramp on the whole reference settles at once at every corner (slow_ramp_us of 0 in the table above).
