@@ -23,7 +23,8 @@ extracted core and name their run.
        100 uVrms.
      - blocking
      - IC·RC raised to 0.33 V (RC of 650 kOhm rhigh), and ``make size`` takes the noise gain G from
-       the typical operating point (G = 1.46), giving a 212 um² pair and a 250 um² mirror.
+       the typical operating point (G = 1.556 with the 16-unit core), giving a 240 um² pair and a
+       280 um² mirror.
      - noise bench at every corner (``noise_lp``); ``tests/test_flicker_size.py`` checks G against
        a hand-worked case.
    * - 2
@@ -50,25 +51,26 @@ extracted core and name their run.
      - One Q1 and eight Q2 instances spread the PTAT term by 5.2% (one sigma) against a ±4% trim,
        and the worst of 30 samples exceeds 100 ppm/C with a probability near 83%.
      - blocking
-     - Four npn13G2 units on each of the nine sites (Q1 of 4, Q2 of 32), each its own instance.
+     - Four npn13G2 units on each of the nine sites (Q1 of 4, Q2 of 32), each its own instance,
+       then 16 a site after finding 9.
      - ``tc_mismatch`` over 30 fixed-seed samples; the trim bench prints ``end_code`` for each.
    * - 6
      - The collector pole stays near 0.5 MHz while GBW rises about 8.5 times into fast mode at the
        fast corner, leaving about 20 degrees with a Cc sized in low-power mode.
      - serious
      - Cc of 5 pF and a 103 kOhm nulling resistor, sized with the loop bench in both modes at every
-       corner.
+       corner, then 8.4 pF after finding 11.
      - loop bench (``pm_lp``, ``pm_fast``) with a known-answer test of its Tian probe
        (``tests/test_benches.py``); ``psrr_lp`` at slow.
    * - 7
      - Switching only the current sources moves the second-stage gate by n·VT·ln 5, which steps VREF
        by 30 to 55 mV for up to 9 us.
      - serious
-     - The bias scales IBT and IBO by five, and the amplifier switches its mirror and second-stage
-       units with the same LP, at their sources. The peak step is 19 mV at typical and 31 mV at
-       the fast corner, so the case is still open (see the note on the mode step).
-     - function bench, which prints ``step_mv`` and ``settle_us`` of each change; the remaining
-       step is listed in ``signoff/pending``.
+     - The bias currents stay put across a mode change, and the amplifier switches the extra units
+       of every stage (tail, mirror, second stage and its load) at their sources from matched
+       ramps. The remaining step is finding 15.
+     - function bench, which prints ``step_mv`` and ``settle_us`` of each change (row
+       ``mode_step`` of our own).
    * - 8
      - A failed operating point silently becomes a short transient, so .noise and .ac can run on an
        unbiased core, and a start-up that settles wrong passes its own settling test.
@@ -80,6 +82,70 @@ extracted core and name their run.
        current is taken from a transient.
      - checks in the dc, noise, psrr, loop and trim benches, and in the startup, iq and function
        transients; ``tests/test_benches.py`` shows that a voided run fails.
+   * - 9
+     - The first core (four npn units a site) left the PTAT term spread at 2.6% (one sigma). In
+       CI's ``tc_mismatch`` run the 30 samples chose codes over all of 0 to 15, and 7 took an end
+       code, six of them at 21 to 46 ppm/C.
+     - serious
+     - A short split on the trim bench (npn mismatch alone against MOS and resistor mismatch alone,
+       seeds 1 to 10) put the spread on the npn area draw: 4.1 codes against 0.9 codes one sigma.
+       Each site now holds 16 units (Q1 16, Q2 128). Over the 30 samples the codes run from 1 to
+       14 with no end code (schematic, ``signoff sim signoff/vref.toml trim --samples 30``).
+     - ``tc_mismatch`` over 30 fixed-seed samples on the extracted core, whose trim bench prints
+       ``code`` and ``end_code`` for each sample; the note on npn mismatch keeps the split.
+   * - 10
+     - With the 16-unit core the sense unit carries 31 nA, and four pull-up copies no longer beat
+       the kick-inflated threshold. RUN stays at 0.13 V, the kicks stay on and the supply draws
+       11.9 uA at typical.
+     - blocking
+     - Sixteen copies of the sense diode. RUN then settles at VDD, the kicks carry under 1 pA and
+       the supply draws 3.78 uA (schematic, typical).
+     - startup bench with every start-up row at every corner, ``iq_lp`` and ``iq_fast``; the
+       block start-up bench runs with the 31 nA sense current.
+   * - 11
+     - The 128 Q2 units and their straps load C2 and VB, taking fast-mode margin at the slow
+       corner to 43.6 deg with the landed 5 pF Cc and estimated array loads.
+     - serious
+     - Cc of 8.4 pF with Rz of 103 kOhm, sized with the loop bench in fast mode at the slow corner on
+       estimated loads. The Q2 collector rows run at minimum width on Metal3 and the straps on
+       Metal4, and the extraction gives 181 fF of wiring on C2 and 161 fF on VB. On the extracted
+       core the loop bench gives 74.3 and 72.3 deg at the slow corner (low-power, fast).
+     - loop bench on the extracted core at every corner (``pm_lp``, ``pm_fast``).
+   * - 12
+     - The 16-unit core runs each npn at a quarter of the current density, so with the old R2 the
+       dc bench gave 1.118 V at code 8 and the trim search ran to code 15 at 70 ppm/C.
+     - minor
+     - R2 grows 18% (15 units of 104.8 um plus a 57.9 um centring strip), the trim unit grows with
+       it to 0.55% of R2, and the divider stays. The trim bench chose codes 9, 6 and 11 at tt,
+       slow and fast at 6.6 to 8.3 ppm/C (schematic).
+     - trim bench (``tc_trimmed``) and dc bench (``vref_untrimmed``) on the extracted core.
+   * - 13
+     - The core bench with SENSE open saturates the sense unit, moving the balance at code 8 from
+       1.198 V to 1.182 V and the chosen code to 14.
+     - minor
+     - The core bench feeds SENSE through a copy of the start-up's sense diode. Its balance at
+       code 8 then lies within 0.2 mV of the dc bench at all three corners (schematic).
+     - ``core_tc`` of ``signoff/vref_core.toml`` on the extracted core, with a known-answer test of
+       the core bench's measurement (``tests/test_benches.py``).
+   * - 14
+     - VDD from 3.6 to 2.7 V in 1 us in low-power mode at the slow corner took VREF to 0.759 V
+       with 1 fF on VREF and 91 mV low with 10 pF, because IBO lagged VDD.
+     - serious
+     - @LINE_FIX@
+     - line bench in both modes with 1 fF and 10 pF at every corner (rows ``line_dip`` and
+       ``line_recover`` of our own), with a known-answer test of its measurement.
+   * - 15
+     - A mode change at the fast corner took VREF to 1.2260 and 1.1696 V for 0.08 and 0.25 us,
+       outside 1.200 V ±2%.
+     - serious
+     - @MODE_FIX@
+     - function bench at every corner (row ``mode_step`` of our own, 12 mV).
+   * - 16
+     - The bench tests were marked to skip where ngspice is missing, so CI could pass with no
+       bench measurement tested.
+     - minor
+     - A missing ngspice now fails each bench test with a clear message.
+     - ``tests/test_benches.py``, which also checks that a missing simulator fails a run.
    * - D1
      - With the core off, the amplifier sees only its own offset. An offset that raises OUTB lets the
        output nMOS sink tens of uA, so a kick of a few uA on VREF alone leaves VREF at 0 V on about
