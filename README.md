@@ -9,11 +9,11 @@ geode-vref is a 1.200 V microwatt bandgap voltage reference, hard IP for the alw
        │               │                          │                           │
    ┌───┴─────┐ IBT,IBO ┌┴─────────────────┐  VCAS ┌┴───────────────────────┐   │
    │ bias    ├────────►│ amp              │  ┌───►│ core                   │   │
-   │ beta    │ x1, x5  │ tail, mirror,    │  │    │ two cascodes, one      │   │
+   │ beta    │ 100 nA  │ tail, mirror,    │  │    │ two cascodes, one      │   │
    │ mult.   ├─ VCAS ──┼──────────────────┼──┘    │ source node, RC1, RC2  │◄──┼── TRIM[3:0]
    │ rhigh   │         │ 2nd stage, Cc+Rz │◄─────►│ pMOS pair on C1, C2    │   │
-   └─┬──▲────┘         └────────┬─────────┘ TAIL  │ Q1: 4 npn, Q2: 32 npn  │   │
- LP ─┘  │ KICK                  │ VREF      OUTA  │ sense npn, R1, R2 with │   │
+   └────▲────┘         └──▲─────┬─────────┘ TAIL  │ Q1: 16 npn, Q2: 128 npn│   │
+        │ KICK      LP ───┘     │ VREF      OUTA  │ sense npn, R1, R2 with │   │
    ┌────┴─────┐    OUTB         │           OUTB  │ binary trim, Ra/Rb     │   │
    │ startup  │◄─── SENSE ──────┼─────────────────┤                        │   │
    │          ├──── OUTB, VREF ─┤                 └────────────────────────┘   │
@@ -29,7 +29,11 @@ geode-vref is a 1.200 V microwatt bandgap voltage reference, hard IP for the alw
 | LP | input | 1 selects low-power mode, 0 fast mode; VDD-level CMOS, must be driven |
 | TRIM[3:0] | input | PTAT trim code 0 to 15, mid code 8; a higher code raises VREF and its slope |
 
-The circuit is four hand-written SPICE subcircuits in `circuit/`, joined by `circuit/vref.spice`: `vref_core` (npn array, core resistors with the trim switches, cascodes, input pair, divider, start-up sense unit), `vref_amp`, `vref_bias` and `vref_startup`. The sizes of the input pair and the mirror are in `circuit/amp_sizes.spice`, which `make size MODE=lp` writes from the flicker fit.
+The circuit is four hand-written SPICE subcircuits in `circuit/`, joined by `circuit/vref.spice`: `vref_core` (npn array, core resistors with the trim switches, cascodes, input pair, divider, start-up sense unit), `vref_amp`, `vref_bias` and `vref_startup`. The sizes of the input pair and the mirror are in `circuit/amp_sizes.spice`, which `make size MODE=lp` writes from the flicker fit. The IP holds no logic. LP and TRIM[3:0] are static CMOS inputs, so no logic bench, flow or logic fault applies.
+
+`vref_core` is drawn. `make layout` runs `layout/vref_core.py`, a gdstk script that places the kit's npn13G2 cell and the kit's KLayout PCells (made one at a time by `layout/devices.py`) and wires the cell, taking every size from the netlist. The 144 npn units form a 3×3 common centroid of 16-unit sites with Q1 on the centre site and a ring of dummy units. R1, R2 and the trim units are one interleaved rppd array, RC1 and RC2 are interleaved rhigh strips, the divider is one rhigh array and the input pair is an ABBA row, each with dummies. Every bench of the whole reference simulates the extracted core, and the blocks that are not drawn are simulated as schematics with estimated wire loads.
+
+![Drawn core](doc/img/vref_core_layout.png)
 
 ## Results
 
@@ -66,7 +70,7 @@ Two commands set up and run everything on a fresh machine with the IHP SG13G2 ki
 - `make` runs every bench of the whole reference at the typical corner and prints its figures.
 - `make test` builds the device tables, the flicker fit, the operating point and the amplifier sizes from source, runs the tests (pytest), runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs one bench at one corner (`VDD=` sets the supply and `PASSIVES=bcs` or `wcs` the corner of the resistors, capacitors and npn), and `signoff sim signoff/vref.toml noise --corner slow` runs it through sign-off.
+While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs one bench at one corner on the schematic (`VDD=` sets the supply, `PASSIVES=bcs` or `wcs` the corner of the resistors, capacitors and npn, and `CORE=build/layout/vref_core.extracted.spice` the extracted core), and `signoff sim signoff/vref.toml noise --corner slow` runs it through sign-off on the extracted core.
 
 | command | what it does |
 |---|---|
@@ -74,6 +78,10 @@ While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs on
 | `make noisefit` | fits Sv = KF/(Cox W L f^EF) to all tabled geometries and prints the residual by regime |
 | `make size MODE=lp` | takes the noise gain G from the typical operating point and writes `circuit/amp_sizes.spice` |
 | `make op` | writes the typical operating point that the sizing reads to `build/op/tt.txt` |
+| `make layout` | draws the core into `build/layout/vref_core.gds` |
+| `make extracted` | extracts the drawn core with Magic (`signoff extract`) and writes the netlist that every bench simulates, `build/layout/vref_core.extracted.spice`, with the schematic's `selft=0` on each npn13G2 |
+| `make layout-png` | writes the picture of the drawn core, `doc/img/vref_core_layout.png` |
+| `python3 layout/rules.py build/layout/vref_core.gds` | measures LU.b (every N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules, which the kit's KLayout deck does not hold, and prints each violation and their count |
 
 The flicker fit and the sizing are Python (numpy, scipy, pytest), in `flicker/`. The benches are plain ngspice decks in `bench/`, and `tools/bench.py` runs one of them at one corner outside sign-off.
 
