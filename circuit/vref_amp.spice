@@ -7,6 +7,9 @@
 * that the loop can follow, and two diodes clamp each a little past the switch threshold, so that
 * the nMOS and pMOS switches turn on and off together. LPB's cap returns to VSS and LPD's to VDD, so
 * that each holds its switches off through a supply step in low-power mode.
+* The turn-off delay is the distance from each clamp to its switch threshold. With XIDD1 in the VDD
+* well its body effect widened that distance at the slow corner, and the pMOS units turned off 2.7 us
+* after the nMOS units.
 XMSP SN IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; 100 nA, as a tail unit
 XMSN SN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; diode for the ramp sinks
 XIFP LPF LP VDD VDD sg13_hv_pmos w=1u l=0.5u
@@ -24,8 +27,8 @@ XIDP LPD LPF SDP VDD sg13_hv_pmos w=1u l=0.5u
 XIDCP SDP IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; 100 nA
 XIDN LPD LPF SDN VSS sg13_hv_nmos w=0.5u l=0.5u
 XIDCN SDN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; 100 nA
-XIDD1 LPD LPD LDC VDD sg13_hv_pmos w=8u l=1u   ; clamp at two VSG below VDD
-XIDD2 LDC LDC VDD VDD sg13_hv_pmos w=8u l=1u
+XIDD1 LPD LPD LDC LDC sg13_hv_pmos w=3u l=2u   ; clamp at two VSG below VDD; own well, so no body effect
+XIDD2 LDC LDC VDD VDD sg13_hv_pmos w=3u l=2u   ; W/L 1.5 puts the clamp within 60 mV of LPB's at every corner
 XCLPD LPD VDD cap_cmim w=23u l=23u   ; as XCLPB
 
 * TAIL SOURCE
