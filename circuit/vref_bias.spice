@@ -52,7 +52,7 @@ xcw7 IBO VDD cparasitic c=15f
 * the pMOS gates lag VDD and starve their mirrors. Caps to VDD share that charge and hold each VSG.
 * They must be discharged at start-up, which costs about 5 us in fast mode at the slow corner.
 xcpg PG VDD cap_cmim w=16u l=16u    ; 0.38 pF
-xcib IBT VDD cap_cmim w=12u l=12u   ; 0.21 pF
-xcio IBO VDD cap_cmim w=12u l=12u
+xcib IBT VDD cap_cmim w=14u l=14u   ; 0.29 pF
+xcio IBO VDD cap_cmim w=18u l=18u   ; 0.48 pF, more than IBT as it drives VREF with no load to hold it
 
 .ends vref_bias
