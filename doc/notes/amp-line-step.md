@@ -10,29 +10,43 @@ The waveforms of the bias and amplifier nodes through the fall (line bench deck 
 - IBO was then 140 mV above its settled value, and each pull-up unit fell from 54 nA to 1.4 nA for several microseconds.
 - VCAS, fed by xpv from PG, fell from 2.36 V to 1.82 V, and the collectors dropped with it.
 
-Each node has junction and wire capacitance to VSS (the five sink drains on IBO and IBT, 25 fF of routes, xn2's drain on PG), and the sinks that must discharge it carry 26 to 54 nA at the slow corner.
+Each node has junction and wire capacitance to VSS (xn2's drain on PG, the sink drains and the pull-up units' gate-drain overlap on IBT and IBO), and the sinks that must discharge it carry 26 to 54 nA at the slow corner. A cap to VDD does not remove that charge, but it shares it, so the gate voltage moves less during the edge.
 
-With the 16-unit core a second path appears. xpv's drain junction couples VDD into VCAS, which rose from 2.36 V to 2.74 V on a rising step. The cascodes' source node follows, and C2 follows it later than C1 because it carries the array's 335 fF against C1's 65 fF. The difference reaches the pair directly (26 mV between C1 and C2 in the run we read), and VREF rose by up to 146 mV.
+With the 16-unit core a second path appears. VCAS is one diode (xrep) above VX, and VX sits on xrs, a PTAT resistor of several megohms. A change in xpv's current therefore moves VCAS by hundreds of millivolts. On a rising step at tt in fast mode (extracted core) PG lagged VDD by only 22 mV, but that raised xpv's current from 150 to about 280 nA for a microsecond, and VCAS rose from 2.39 to 2.82 V and took 8 us to return. The cascodes' source node follows, C2 follows it later than C1 because it carries the array's load, and the collectors parted by up to 14 mV.
 
 ## Fix
 
-- The sinks on IBT and IBO are now one device each (the amplifier switches its own units with the mode), so five drains no longer load each node.
-- PG, IBT and IBO run between VDD shields, and their wire loads return to VDD. This took the worst dip at slow from 100 mV to 35 mV on the 8-unit core (with 0.3 pF to VDD on each node, low-power).
+- The sinks on IBT and IBO are one device each (the amplifier switches its own units with the mode), so five drains no longer load each node.
+- PG, IBT and IBO run between VDD shields, and their wire loads return to VDD.
+- A 1.3 pF cap across xrs (xcvx, VX to VY) gives the extra current a path into xqv, so VCAS moves only by the change in two junction voltages. VCAS then rose by 0.11 V instead of 0.43 V, and the worst dip at tt fell from 76.6 to 29.2 mV. Fast-mode start-up at slow went from 30.9 to 28.9 us in the same deck copy, since the cap only holds the PTAT drop.
+- Caps to VDD of 0.38 pF on PG, 0.29 pF on IBT and 0.48 pF on IBO hold the gate voltages through a fall. The cap on PG must be discharged at start-up by xn2, whose current xr limits while the bias is kicked, so it is kept small. The caps on IBT and IBO are discharged by the sinks once NB is up and cost little start-up time.
 
 ## Tried and not kept
 
-- MIM caps of 1 pF from PG, IBT and IBO to VDD brought the worst dip at slow to 27 mV (8-unit core), and 0.3 pF brought it to 35 mV. Each node must then be discharged by its 50 to 100 nA sink at start-up, and fast-mode start-up at slow rose past the 30 us budget. With the 16-unit core, 0.3 pF on each node and 0.5 pF from VCAS to VSS brought the worst dip at slow from 146 mV to 47 mV, but fast-mode start-up at slow took 40.4 us (row 40 us) and the startup bench stopped with a time step too small at the fast corner. With the VCAS cap alone the bench stopped the same way at both slow and fast.
+- MIM caps of 1 pF from PG, IBT and IBO to VDD brought the worst dip at slow to 27 mV on the 8-unit core, but fast-mode start-up at slow rose past the 30 us budget. With the 16-unit core, 0.3 pF on each node and 0.5 pF from VCAS to VSS gave 47 mV at slow, but fast-mode start-up took 40.4 us and the startup bench stopped with a time step too small at the fast corner.
 - A C1 load equal to C2's, in a copy of the core's wire loads, halved the worst dip at slow (322 to 145 mV). That is a layout matter of the array and is not changed here.
-- The landed start-up does not release with the 16-unit core, and it kicks again during a fall at slow. With its pull-up copies grown fourfold, in a copy outside the configuration, the worst dip is 154 mV at tt and 202 mV at slow. Adding 0.5 pF from VCAS to VSS then gives 51 mV at tt and 78 mV at slow. Start-up takes 24.6 and 21.7 us at fast and 39.2 and 36.9 us at slow (low-power, fast), so fast mode at slow is past its 30 us budget. With the landed start-up the same cap stops the startup bench, so it is not in the circuit.
+- A 1.3 pF cap from VX to VSS gave 26.5 mV at tt as well, but it must be charged to 1.4 V at start-up, where the cap across xrs charges only to the PTAT drop.
+- Narrowing the beta multiplier's pMOS devices, xpv, xn5 and the sinks by four changed neither figure (29.6 mV at tt, 89.4 mV at slow). Narrowing xn1 and xn2 as well left the start-up kicking, because the start-up's threshold device is sized as a quarter of xn1.
+- An nMOS from PG to NB with its gate on KICK, meant to discharge PG while the kick holds KICK above NB, did not conduct at the slow corner (0.53 V of gate drive at -40 C), and start-up did not change.
+
+The cap sizes were chosen with one line case (low-power, 1 fF, the fall) and the fast-mode start-up case of the startup bench, both at the slow corner on the extracted core. The start-up times are those the startup bench prints (see Figures for why its rows are void).
+
+| PG | IBT | IBO | dip at slow | dip at tt | fast start-up at slow | low-power start-up at slow |
+|---|---|---|---|---|---|---|
+| none | none | none | 87.9 mV | | | |
+| 1.0 pF | none | none | 39.0 mV | | 40.4 us (deck copy) | |
+| 0.38 pF | none | none | 49.6 mV | | 32.4 us (deck copy) | |
+| 0.6 pF | none | none | 43.7 mV | | | |
+| none | 0.29 pF | 0.29 pF | 57.3 mV | | | |
+| 0.6 pF | 0.29 pF | 0.29 pF | 30.3 mV | | 39.6 us (deck copy) | |
+| 0.38 pF | 0.21 pF | 0.21 pF | 37.4 mV | 25.9 mV | 32.2 us | 36.7 us |
+| 0.48 pF | 0.21 pF | 0.29 pF | | 23.5 mV | 39.3 us | 43.1 us |
+| 0.38 pF | 0.21 pF | 0.29 pF | | 24.3 mV | 32.1 us | 36.5 us |
+| 0.38 pF | 0.29 pF | 0.48 pF | 29.1 mV | 21.4 mV | 33.4 us | 37.1 us |
+| 0.38 pF | 0.48 pF | 0.72 pF | 25.1 mV | | 36.7 us | 40.0 us |
+
+The last row still misses 24 mV at slow and leaves 3.3 us of the 40 us start-up row, so the row above it is kept. The cap on PG is what costs start-up time. Holding PG through a fall at slow needs more than xn2's 26 nA, or a start-up that discharges PG directly, and both touch the start-up.
 
 ## Figures
 
-The final runs (`signoff sim signoff/vref.toml line --corner tt|slow|fast`, schematic, 16-unit core with the estimated array loads) give:
-
-| corner | dip_mv | worst case | recover_us |
-|---|---|---|---|
-| tt | 153 | fast, 10 pF, rise | 10.8 |
-| slow | 322 | fast, 10 pF, fall | 14.3 |
-| fast | 114 | fast, 10 pF, rise | 7.9 |
-
-`line_recover` (20 us) is met at every corner. `line_dip` (24 mV) is missed everywhere and stands in `signoff/pending`. Holding VCAS needs capacitance to VSS that the VCAS generator can charge at start-up, or a VCAS generator that sources more than 150 nA. Holding PG, IBT and IBO needs the bias to discharge them faster than 50 nA allows. Both touch start-up, which is still held back by the 16-unit core (see the pending list).
+FIGURES_LINE

@@ -29,9 +29,35 @@ On the 8-unit core the starved ramps gave 8.1, 13.1 and 9.6 mV at tt, slow and f
 | slow | 10.7 mV | 11.5 mV | 0.55% |
 | fast | 13.4 mV | 11.1 mV | 0.32% |
 
+## Clamp levels on the extracted core
+
+With the core drawn and extracted, the function bench gave 8.6 mV at tt, 17.3 mV at slow and 10.5 mV at fast, the slow figure on the change to low-power mode. At slow the nMOS units turned off 2.7 us before the pMOS units. Each switch turns off after its ramp has crossed the distance from its clamp to its threshold, and the two distances differed by corner:
+
+| corner | LPB clamp | LPD clamp below VDD | LPB ramp |
+|---|---|---|---|
+| slow | 1.542 V | 1.695 V | 0.06 V/us |
+| tt | 1.373 V | 1.408 V | 0.12 V/us |
+| fast | 1.232 V | 1.150 V | 0.25 V/us |
+
+The switches turned off together when the LPD clamp sat 20 to 40 mV deeper than the LPB clamp. The LPD clamp spread over the corners almost twice as far as the LPB clamp, because XIDD1 sat in the VDD well and its body effect added to its threshold. A shorter XIDD moves the clamp by the same amount at every corner, so it trades slow against tt and fast. With XIDD1 in its own well tied to its source, the spread comes within 60 mV of the LPB clamp's (0.27 to 0.37 V against 0.31 V from slow to fast), and the width then sets the level.
+
+| XIDD1 and XIDD2 | tt | slow | fast |
+|---|---|---|---|
+| 8/1 um, VDD well (landed) | 8.6 mV | 17.3 mV | 10.5 mV |
+| 2/0.5 um, VDD well | | 14.9 mV | |
+| 8/0.5 um, VDD well | 18.3 mV | 8.5 mV | |
+| 8/0.6 um, VDD well | 12.2 mV | 10.5 mV | |
+| 8/0.65 um, VDD well | 9.1 mV | 12.2 mV | 21.0 mV |
+| 8/0.7 um, VDD well | 9.0 mV | 13.4 mV | |
+| 8/0.5 um, VDD well, XILD 2/0.5 um | 8.5 mV | 15.4 mV | |
+| 8/1 um, XILD1 a pMOS in its own well | 19.0 mV | 19.5 mV | |
+| 1/2 um, XIDD1 in its own well | 10.6 mV | 11.5 mV | 11.8 mV |
+| 3/2 um, XIDD1 in its own well (kept) | 9.4 mV | 8.6 mV | 11.2 mV |
+
+These come from a copy of the function bench deck with the nodes saved (extracted core). We keep 3/2 um with XIDD1 in its own well. The final runs (`signoff sim signoff/vref.toml function --corner tt|slow|fast`, extracted core) give:
+
+FIGURES_MODE
+
 ## Still open
 
-The `mode_step` row (12 mV) is met at slow and missed at tt and fast, and it is listed in `signoff/pending`. The switches turn on where LPB passes the nMOS threshold and LPD passes the pMOS threshold, and the two thresholds differ from corner to corner, so equal ramps match the switches only roughly. A faster turn-on ramp (300 nA) shortened fast-mode start-up but raised the step at tt to 37.8 mV, so it was not kept.
-
-The landed start-up does not release with the 16-unit core, and its kicks act on OUTB and VREF during the changes. With its pull-up copies grown fourfold, in a copy outside the configuration, the function bench gives 9.2 mV at tt, 19.4 mV at slow and 13.4 mV at fast (all on the change to low-power mode). At slow the pMOS units then turn off about 2 us after the nMOS units (LPB and LPD both ramp at 0.058 V/us there). Pulling the LPD clamp 70 mV closer to VDD (clamp diodes of W/L 32) made every corner worse (12 to 37 mV), so it was not kept. The next step is a turn-off that does not depend on two thresholds, for example one ramp that drives both switch types through matched devices.
-
+The change to fast mode at the fast corner steps VREF by 10.5 to 11.7 mV whatever the LPD clamp, with both switch types turning on within 0.1 us of each other. This is the margin that is left on the row. It comes from the turn-on itself (charge injection and the loop's response to the units' current), and it would be the place to start if the row tightens.
