@@ -19,7 +19,7 @@ With the 16-unit core a second path appears. VCAS is one diode (xrep) above VX, 
 - The sinks on IBT and IBO are one device each (the amplifier switches its own units with the mode), so five drains no longer load each node.
 - PG, IBT and IBO run between VDD shields, and their wire loads return to VDD.
 - A 1.3 pF cap across xrs (xcvx, VX to VY) gives the extra current a path into xqv, so VCAS moves only by the change in two junction voltages. VCAS then rose by 0.11 V instead of 0.43 V, and the worst dip at tt fell from 76.6 to 29.2 mV. Fast-mode start-up at slow went from 30.9 to 28.9 us in the same deck copy, since the cap only holds the PTAT drop.
-- Caps to VDD of 0.38 pF on PG, 0.29 pF on IBT and 0.48 pF on IBO hold the gate voltages through a fall. The cap on PG must be discharged at start-up by xn2, whose current xr limits while the bias is kicked, so it is kept small. The caps on IBT and IBO are discharged by the sinks once NB is up and cost little start-up time.
+- Caps to VDD of 0.38 pF on PG, 0.29 pF on IBT and 0.43 pF on IBO hold the gate voltages through a fall. The cap on PG must be discharged at start-up by xn2, whose current xr limits while the bias is kicked, so it is kept small. The caps on IBT and IBO are discharged by the sinks once NB is up and cost little start-up time.
 
 ## Tried and not kept
 
@@ -29,7 +29,7 @@ With the 16-unit core a second path appears. VCAS is one diode (xrep) above VX, 
 - Narrowing the beta multiplier's pMOS devices, xpv, xn5 and the sinks by four changed neither figure (29.6 mV at tt, 89.4 mV at slow). Narrowing xn1 and xn2 as well left the start-up kicking, because the start-up's threshold device is sized as a quarter of xn1.
 - An nMOS from PG to NB with its gate on KICK, meant to discharge PG while the kick holds KICK above NB, did not conduct at the slow corner (0.53 V of gate drive at -40 C), and start-up did not change.
 
-The cap sizes were chosen with one line case (low-power, 1 fF, the fall) and the fast-mode start-up case of the startup bench, both at the slow corner on the extracted core. The start-up times are those the startup bench prints (see Figures for why its rows are void).
+The cap sizes were chosen with the worst line case (low-power, 1 fF, the fall) at slow and tt, and with the 10 us ramp cases of the startup bench at slow, all on the extracted core. Dips come from a copy of the line bench deck run for that one case or from the line bench itself. Start-up times marked as a deck copy come from a copy of the startup bench deck with the fast-mode case alone, and the others are those the startup bench prints (see Figures for why its rows stay unmeasured).
 
 | PG | IBT | IBO | dip at slow | dip at tt | fast start-up at slow | low-power start-up at slow |
 |---|---|---|---|---|---|---|
@@ -43,10 +43,29 @@ The cap sizes were chosen with one line case (low-power, 1 fF, the fall) and the
 | 0.48 pF | 0.21 pF | 0.29 pF | | 23.5 mV | 39.3 us | 43.1 us |
 | 0.38 pF | 0.21 pF | 0.29 pF | | 24.3 mV | 32.1 us | 36.5 us |
 | 0.38 pF | 0.29 pF | 0.48 pF | 29.1 mV | 21.4 mV | 33.4 us | 37.1 us |
+| 0.38 pF | 0.29 pF | 0.43 pF (kept) | 30.4 mV | 22.2 mV | 33.4 us | 37.8 us |
 | 0.38 pF | 0.48 pF | 0.72 pF | 25.1 mV | | 36.7 us | 40.0 us |
 
-The last row still misses 24 mV at slow and leaves 3.3 us of the 40 us start-up row, so the row above it is kept. The cap on PG is what costs start-up time. Holding PG through a fall at slow needs more than xn2's 26 nA, or a start-up that discharges PG directly, and both touch the start-up.
+Every row includes the cap across xrs. The 0.72 pF row still misses 24 mV at slow and leaves 3.3 us of the 40 us start-up row. With 0.48 pF on IBO the line bench stopped at slow in the fast-mode 1 fF case, with a time step too small in one npn of the extracted core 18 us into the ramp, so that row's slow figure leaves that case out. With 0.43 pF every case runs, and that size is kept. The cap on PG is what costs start-up time. Holding PG through a fall at slow needs more than xn2's 26 nA, or a start-up that discharges PG directly, and both touch the start-up.
 
 ## Figures
 
-FIGURES_LINE
+The line bench on the landed circuit with the extracted core (`signoff sim signoff/vref.toml line --corner tt|slow|fast`) gave 76.6 mV at tt, 90.4 mV at slow and 71.2 mV at fast, back within 0.5% after 9.7, 13.3 and 7.0 us. With the caps above the same runs give:
+
+| corner | dip_mv | worst case | recover_us |
+|---|---|---|---|
+| tt | 22.2 | low-power, 1 fF, fall | 4.1 |
+| slow | 30.4 | low-power, 1 fF, fall | 10.9 |
+| fast | 22.0 | fast, 10 pF, rise | 3.2 |
+
+`line_recover` (20 us) is met at every corner, and `line_dip` (24 mV) at tt and fast. At slow it is missed, and it stands in `signoff/pending`.
+
+The startup bench cannot give its rows on the extracted core. It forces the input offset with `alter` on the schematic's instance name xmpb, which the extracted netlist does not hold, so every row is reported as not measured, and its offset cases run without an offset. Its 10 ms ramp case stops at slow with a time step too small in an npn of the extracted core, and a copy of its deck stops the same way on the landed circuit. The figures it prints for the other cases are as follows (low-power and fast mode, 10 us ramp), against rows of 400 and 40 us:
+
+| corner | low-power | fast | after the dip |
+|---|---|---|---|
+| tt | 30.2 us | 28.2 us | 5.6 us |
+| slow | 37.8 us | 33.4 us | 11.6 us |
+| fast | 26.4 us | 24.2 us | 1.4 us |
+
+Fast-mode start-up at slow is past the architecture's 30 us budget, though inside its row. The same deck with the landed amplifier and bias gives 36.9 and 34.6 us at slow, so the caps leave start-up where it was.

@@ -56,8 +56,14 @@ The switches turned off together when the LPD clamp sat 20 to 40 mV deeper than 
 
 These come from a copy of the function bench deck with the nodes saved (extracted core). We keep 3/2 um with XIDD1 in its own well. The final runs (`signoff sim signoff/vref.toml function --corner tt|slow|fast`, extracted core) give:
 
-FIGURES_MODE
+| corner | to low-power | to fast | settled error |
+|---|---|---|---|
+| tt | 6.7 mV | 9.5 mV | 0.17% |
+| slow | 2.4 mV | 7.3 mV | 0.27% |
+| fast | 9.0 mV | 11.8 mV | 0.74% |
+
+The `mode_step` row (12 mV) is met at every corner. These runs include the supply step caps of the bias (see the note on the line step), which moved the fast corner's figure from 11.7 to 11.8 mV.
 
 ## Still open
 
-The change to fast mode at the fast corner steps VREF by 10.5 to 11.7 mV whatever the LPD clamp, with both switch types turning on within 0.1 us of each other. This is the margin that is left on the row. It comes from the turn-on itself (charge injection and the loop's response to the units' current), and it would be the place to start if the row tightens.
+The change to fast mode at the fast corner steps VREF by 10.5 to 11.9 mV whatever the LPD clamp, with both switch types turning on within 0.1 us of each other, so the row has only 0.2 mV to spare there. The step comes from the turn-on itself (charge injection and the loop's response to the units' current), which is where to look next.
