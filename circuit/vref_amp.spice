@@ -7,9 +7,9 @@
 * that the loop can follow, and two diodes clamp each a little past the switch threshold, so that
 * the nMOS and pMOS switches turn on and off together. LPB's cap returns to VSS and LPD's to VDD, so
 * that each holds its switches off through a supply step in low-power mode.
-* The turn-off delay is the distance from each clamp to its switch threshold. With XIDD1 in the VDD
-* well its body effect widened that distance at the slow corner, and the pMOS units turned off 2.7 us
-* after the nMOS units.
+* Each switch turns off once its ramp has crossed from the clamp to the switch threshold. XIDD1 has
+* its own well, since in the VDD well its body effect stretched that distance at the slow corner and
+* the pMOS units turned off 2.7 us after the nMOS units.
 XMSP SN IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; 100 nA, as a tail unit
 XMSN SN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; diode for the ramp sinks
 XIFP LPF LP VDD VDD sg13_hv_pmos w=1u l=0.5u

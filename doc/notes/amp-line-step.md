@@ -18,7 +18,7 @@ With the 16-unit core a second path appears. VCAS is one diode (xrep) above VX, 
 
 - The sinks on IBT and IBO are one device each (the amplifier switches its own units with the mode), so five drains no longer load each node.
 - PG, IBT and IBO run between VDD shields, and their wire loads return to VDD.
-- A 1.3 pF cap across xrs (xcvx, VX to VY) gives the extra current a path into xqv, so VCAS moves only by the change in two junction voltages. VCAS then rose by 0.11 V instead of 0.43 V, and the worst dip at tt fell from 76.6 to 29.2 mV. Fast-mode start-up at slow went from 30.9 to 28.9 us in the same deck copy, since the cap only holds the PTAT drop.
+- A 1.3 pF cap across xrs (xcvx, VX to VY) gives the extra current a path into xqv, so VCAS moves only by the change in two junction voltages. VCAS then rose by 0.11 V instead of 0.43 V, and the worst case at tt (fast mode, 10 pF, rise) fell from 76.6 to 29.2 mV. Fast-mode start-up at slow went from 30.9 to 28.9 us in the same deck copy, since the cap only holds the PTAT drop.
 - Caps to VDD of 0.38 pF on PG, 0.29 pF on IBT and 0.43 pF on IBO hold the gate voltages through a fall. The cap on PG must be discharged at start-up by xn2, whose current xr limits while the bias is kicked, so it is kept small. The caps on IBT and IBO are discharged by the sinks once NB is up and cost little start-up time.
 
 ## Tried and not kept
@@ -69,3 +69,5 @@ The startup bench cannot give its rows on the extracted core. It forces the inpu
 | fast | 26.4 us | 24.2 us | 1.4 us |
 
 Fast-mode start-up at slow is past the architecture's 30 us budget, though inside its row. The same deck with the landed amplifier and bias gives 36.9 and 34.6 us at slow, so the caps leave start-up where it was.
+
+The other rows were run again on the extracted core with these caps. The loop bench gives 73.9 and 72.7 deg at slow and 90.9 and 88.4 deg at fast (low-power, fast), the psrr bench 89.2 and 89.5 dB at slow, the iq bench 3.89 and 13.49 uA at tt, and the noise bench 8.1 and 17.0 uVrms in low-power mode at slow and fast. At tt the loop bench voids its low-power run (the operating point lands with the kicks on) and the noise bench voids its fast-mode run (the operating point lands at VREF of 0 V), while its low-power figure is 11.59 uVrms as before. The caps carry no DC current, so the solver's path rather than the circuit has changed. With the landed amplifier and our bias the noise bench's fast-mode run voids the same way, and with the landed amplifier and bias the loop bench already voided its fast-mode run at tt (kick current 50.6 nA). A nodeset for the bias and start-up nodes in those benches would settle it.
