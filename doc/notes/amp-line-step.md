@@ -70,4 +70,4 @@ The startup bench cannot give its rows on the extracted core. It forces the inpu
 
 Fast-mode start-up at slow is past the architecture's 30 us budget, though inside its row. The same deck with the landed amplifier and bias gives 36.9 and 34.6 us at slow, so the caps leave start-up where it was.
 
-The other rows were run again on the extracted core with these caps. The loop bench gives 73.9 and 72.7 deg at slow and 90.9 and 88.4 deg at fast (low-power, fast), the psrr bench 89.2 and 89.5 dB at slow, the iq bench 3.89 and 13.49 uA at tt, and the noise bench 8.1 and 17.0 uVrms in low-power mode at slow and fast. At tt the loop bench voids its low-power run (the operating point lands with the kicks on) and the noise bench voids its fast-mode run (the operating point lands at VREF of 0 V), while its low-power figure is 11.59 uVrms as before. The caps carry no DC current, so the solver's path rather than the circuit has changed. With the landed amplifier and our bias the noise bench's fast-mode run voids the same way, and with the landed amplifier and bias the loop bench already voided its fast-mode run at tt (kick current 50.6 nA). A nodeset for the bias and start-up nodes in those benches would settle it.
+The other rows were run again on the extracted core with these caps (the loop run at slow, the psrr run and the iq run with 0.48 pF on IBO). The loop bench gives 73.9 and 72.7 deg at slow and 90.9 and 88.4 deg at fast (low-power, fast), the psrr bench 89.2 and 89.5 dB at slow, the iq bench 3.89 and 13.49 uA at tt, and the noise bench 8.1 and 17.0 uVrms in low-power mode at slow and fast. At tt the loop bench voids its low-power run (the operating point lands with the kicks on) and the noise bench voids its fast-mode run (the operating point lands at VREF of 0 V), while its low-power figure is 11.59 uVrms as before. The caps carry no DC current, so the solver's path rather than the circuit has changed. With the landed amplifier and our bias the noise bench's fast-mode run voids the same way, and with the landed amplifier and bias the loop bench already voided its fast-mode run at tt (kick current 50.6 nA). A nodeset for the bias and start-up nodes in those benches would settle it.
