@@ -41,11 +41,13 @@ IINJC 0 VOC dc 0 ac 1
 .nodeset v(vrefv)=1.2 v(xvoltage.xcore.vb)=1.04 v(xvoltage.xcore.e)=0.43 v(xvoltage.xcore.e2)=0.48
 + v(xvoltage.xcore.c1)=1.07 v(xvoltage.xcore.c2)=1.07 v(xvoltage.xcore.s)=1.4 v(xvoltage.vcas)=2.4 v(xvoltage.tail)=1.7
 + v(xvoltage.outa)=0.49 v(xvoltage.outb)=0.54 v(xvoltage.ibt)={vdd-0.75} v(xvoltage.ibo)={vdd-0.75}
-+ v(xvoltage.sense)={vdd-0.95}
++ v(xvoltage.sense)={vdd-0.95} v(xvoltage.xbias.pg)={vdd-0.62} v(xvoltage.kick)=0.5 v(xvoltage.xbias.nb)=0.5
++ v(xvoltage.xbias.vx)=1.4 v(xvoltage.xbias.vy)=0.61 v(xvoltage.xstart.run)={vdd}
 + v(vrefc)=1.2 v(xcurrent.xcore.vb)=1.04 v(xcurrent.xcore.e)=0.43 v(xcurrent.xcore.e2)=0.48
 + v(xcurrent.xcore.c1)=1.07 v(xcurrent.xcore.c2)=1.07 v(xcurrent.xcore.s)=1.4 v(xcurrent.vcas)=2.4 v(xcurrent.tail)=1.7
 + v(xcurrent.outa)=0.49 v(xcurrent.outb)=0.54 v(xcurrent.ibt)={vdd-0.75} v(xcurrent.ibo)={vdd-0.75}
-+ v(xcurrent.sense)={vdd-0.95}
++ v(xcurrent.sense)={vdd-0.95} v(xcurrent.xbias.pg)={vdd-0.62} v(xcurrent.kick)=0.5 v(xcurrent.xbias.nb)=0.5
++ v(xcurrent.xbias.vx)=1.4 v(xcurrent.xbias.vy)=0.61 v(xcurrent.xstart.run)={vdd}
 
 .control
 set modes = ( 1 0 )
