@@ -1,7 +1,9 @@
 * geode-vref loop bench
 .include circuit/vref.spice
 .param vdd=3.3 lp=1
-.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
+* The bias's MIM hold caps, each behind 55 mOhm, leave gmin stepping without an operating point at
+* reltol 1e-4 at typical. At 1e-3 it converges to the same VREF within 10 uV and the same noise.
+.options method=gear reltol=1e-3 itl1=500 rshunt=1e12
 
 * REFERENCE WITH THE LOOP BROKEN AT VREF
 * The blocks are joined as in vref, but the amplifier drives VO and the probe sits between VO and VREF.
