@@ -5,4 +5,4 @@
 + v(xdut.xcore.c1)=1.07 v(xdut.xcore.c2)=1.07 v(xdut.xcore.s)=1.4 v(xdut.vcas)=2.4 v(xdut.tail)=1.7
 + v(xdut.outa)=0.49 v(xdut.outb)=0.54 v(xdut.ibt)={vdd-0.75} v(xdut.ibo)={vdd-0.75}
 + v(xdut.sense)={vdd-guess_sense} v(xdut.xbias.pg)={vdd-0.62} v(xdut.kick)=0.5 v(xdut.xbias.nb)=0.5
-+ v(xdut.xbias.vx)=1.4 v(xdut.xbias.vy)=0.61 v(xdut.xstart.run)={vdd}
++ v(xdut.xbias.vx)=1.4 v(xdut.xbias.vy)=0.61

@@ -1,9 +1,7 @@
 * geode-vref loop bench
 .include circuit/vref.spice
 .param vdd=3.3 lp=1
-* The bias's MIM hold caps, each behind 55 mOhm, leave gmin stepping without an operating point at
-* reltol 1e-4 at typical. At 1e-3 it converges to the same VREF within 10 uV and the same noise.
-.options method=gear reltol=1e-3 itl1=500 rshunt=1e12
+.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
 * REFERENCE WITH THE LOOP BROKEN AT VREF
 * The blocks are joined as in vref, but the amplifier drives VO and the probe sits between VO and VREF.
@@ -44,12 +42,12 @@ IINJC 0 VOC dc 0 ac 1
 + v(xvoltage.xcore.c1)=1.07 v(xvoltage.xcore.c2)=1.07 v(xvoltage.xcore.s)=1.4 v(xvoltage.vcas)=2.4 v(xvoltage.tail)=1.7
 + v(xvoltage.outa)=0.49 v(xvoltage.outb)=0.54 v(xvoltage.ibt)={vdd-0.75} v(xvoltage.ibo)={vdd-0.75}
 + v(xvoltage.sense)={vdd-0.95} v(xvoltage.xbias.pg)={vdd-0.62} v(xvoltage.kick)=0.5 v(xvoltage.xbias.nb)=0.5
-+ v(xvoltage.xbias.vx)=1.4 v(xvoltage.xbias.vy)=0.61 v(xvoltage.xstart.run)={vdd}
++ v(xvoltage.xbias.vx)=1.4 v(xvoltage.xbias.vy)=0.61
 + v(vrefc)=1.2 v(xcurrent.xcore.vb)=1.04 v(xcurrent.xcore.e)=0.43 v(xcurrent.xcore.e2)=0.48
 + v(xcurrent.xcore.c1)=1.07 v(xcurrent.xcore.c2)=1.07 v(xcurrent.xcore.s)=1.4 v(xcurrent.vcas)=2.4 v(xcurrent.tail)=1.7
 + v(xcurrent.outa)=0.49 v(xcurrent.outb)=0.54 v(xcurrent.ibt)={vdd-0.75} v(xcurrent.ibo)={vdd-0.75}
 + v(xcurrent.sense)={vdd-0.95} v(xcurrent.xbias.pg)={vdd-0.62} v(xcurrent.kick)=0.5 v(xcurrent.xbias.nb)=0.5
-+ v(xcurrent.xbias.vx)=1.4 v(xcurrent.xbias.vy)=0.61 v(xcurrent.xstart.run)={vdd}
++ v(xcurrent.xbias.vx)=1.4 v(xcurrent.xbias.vy)=0.61
 
 .control
 set modes = ( 1 0 )

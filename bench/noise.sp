@@ -2,9 +2,7 @@
 .include circuit/vref.spice
 .include bench/pins.spice
 .include bench/guess.spice
-* The bias's MIM hold caps, each behind 55 mOhm, leave gmin stepping without an operating point at
-* reltol 1e-4 at typical. At 1e-3 it converges to the same VREF within 10 uV and the same noise.
-.options method=gear reltol=1e-3 itl1=500 rshunt=1e12
+.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
 .control
 set sqrnoise=0

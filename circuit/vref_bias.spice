@@ -25,10 +25,6 @@ xpv VCAS PG VDD VDD sg13_hv_pmos w=24u l=4u ng=3   ; 150 nA, three fingers of xp
 xrep VCAS VCAS VX VSS sg13_hv_nmos w=2u l=6.6u ng=1 ; core cascode W/L scaled by 0.15/0.5, matches its VGS within 11 mV
 xrs VX VY VSS rhigh w=0.5u l=36u b=44             ; PTAT part of VX, same legs as xr
 xqv VY VY VSS VSS npn13G2 Nx=1 selft=0             ; CTAT part of VX, selft off as it stalls at zero current
-* A supply step changes xpv's current for a few microseconds. Without xcvx that charge meets xrs's
-* megohms and VCAS moves by 0.4 V. With it the charge flows into xqv, and VCAS moves only by the
-* change in two junction voltages.
-xcvx VX VY cap_cmim w=30u l=30u                   ; 1.3 pF across xrs
 
 * IBT AND IBO SINKS
 * The amplifier switches its own units with the mode, so both sinks carry 100 nA in either mode and
@@ -46,13 +42,5 @@ xcw4 NB VSS cparasitic c=10f
 xcw5 VCAS VSS cparasitic c=20f
 xcw6 IBT VDD cparasitic c=15f
 xcw7 IBO VDD cparasitic c=15f
-
-* SUPPLY STEP HOLD
-* On a fast fall the sinks cannot discharge the VSS-side capacitance of PG, IBT and IBO in time, so
-* the pMOS gates lag VDD and starve their mirrors. Caps to VDD share that charge and hold each VSG.
-* At start-up xn2 must discharge the cap on PG while xr limits its current, so that one stays small.
-xcpg PG VDD cap_cmim w=16u l=16u    ; 0.38 pF
-xcib IBT VDD cap_cmim w=14u l=14u   ; 0.29 pF
-xcio IBO VDD cap_cmim w=17u l=17u   ; 0.43 pF, larger as the pull-up it biases moves VREF directly
 
 .ends vref_bias

@@ -18,11 +18,10 @@ With the 16-unit core a second path appears. VCAS is one diode (xrep) above VX, 
 
 - The sinks on IBT and IBO are one device each (the amplifier switches its own units with the mode), so five drains no longer load each node.
 - PG, IBT and IBO run between VDD shields, and their wire loads return to VDD.
-- A 1.3 pF cap across xrs (xcvx, VX to VY) gives the extra current a path into xqv, so VCAS moves only by the change in two junction voltages. VCAS then rose by 0.11 V instead of 0.43 V, and the worst case at tt (fast mode, 10 pF, rise) fell from 76.6 to 29.2 mV. Fast-mode start-up at slow went from 30.9 to 28.9 us in the same deck copy, since the cap only holds the PTAT drop.
-- Caps to VDD of 0.38 pF on PG, 0.29 pF on IBT and 0.43 pF on IBO hold the gate voltages through a fall. The cap on PG must be discharged at start-up by xn2, whose current xr limits while the bias is kicked, so it is kept small. The caps on IBT and IBO are discharged by the sinks once NB is up and cost little start-up time.
 
 ## Tried and not kept
 
+- A 1.3 pF MIM cap across xrs (xcvx, VX to VY) gave the extra xpv current a path into xqv, so VCAS rose by 0.11 V instead of 0.43 V, and MIM caps to VDD of 0.38 pF on PG, 0.29 pF on IBT and 0.43 pF on IBO held the gate voltages through a fall. Together they reached 22.2 mV at tt, 30.4 mV at slow and 22.0 mV at fast (table below). With all four in place the noise bench found no operating point at typical, in its fast-mode run first and then in its low-power run once more nodes were guessed. Gmin and source stepping both failed, and ngspice fell back to a transient operating point at VREF of 0 V, which the bench voids. The same deck converged with either xcvx or the three gate caps removed, and at reltol 1e-3. At reltol 1e-3 the trim bench then still left the running reference at code 0 at typical, in a run that also carried a guess of the start-up's RUN node, which we later found to break the loop bench's operating point by itself, so that trim failure is not shown to come from the caps. With a sign-off run near, the caps were removed rather than the operating points of five benches made to depend on a looser reltol. Holding these nodes with MOS gate capacitance, which puts no 55 mOhm series resistor into the matrix, is the next thing to try.
 - MIM caps of 1 pF from PG, IBT and IBO to VDD brought the worst dip at slow to 27 mV on the 8-unit core, but fast-mode start-up at slow rose past the 30 us budget. With the 16-unit core, 0.3 pF on each node and 0.5 pF from VCAS to VSS gave 47 mV at slow, but fast-mode start-up took 40.4 us and the startup bench stopped with a time step too small at the fast corner.
 - A C1 load equal to C2's, in a copy of the core's wire loads, halved the worst dip at slow (322 to 145 mV). That is a layout matter of the array and is not changed here.
 - A 1.3 pF cap from VX to VSS gave 26.5 mV at tt as well, but it must be charged to 1.4 V at start-up, where the cap across xrs charges only to the PTAT drop.
@@ -46,28 +45,16 @@ The cap sizes were chosen with the worst line case (low-power, 1 fF, the fall) a
 | 0.38 pF | 0.29 pF | 0.43 pF (kept) | 30.4 mV | 22.2 mV | 33.4 us | 37.8 us |
 | 0.38 pF | 0.48 pF | 0.72 pF | 25.1 mV | | 36.7 us | 40.0 us |
 
-Every row includes the cap across xrs. The 0.72 pF row still misses 24 mV at slow and leaves 3.3 us of the 40 us start-up row. With 0.48 pF on IBO the line bench stopped at slow in the fast-mode 1 fF case, with a time step too small in one npn of the extracted core 18 us into the ramp, so that row's slow figure leaves that case out. With 0.43 pF every case runs, and that size is kept. The cap on PG is what costs start-up time. Holding PG through a fall at slow needs more than xn2's 26 nA, or a start-up that discharges PG directly, and both touch the start-up.
+Every row includes the cap across xrs. None of these caps is in the circuit now. The 0.72 pF row still misses 24 mV at slow and leaves 3.3 us of the 40 us start-up row. With 0.48 pF on IBO the line bench stopped at slow in the fast-mode 1 fF case, with a time step too small in one npn of the extracted core 18 us into the ramp, so that row's slow figure leaves that case out. With 0.43 pF every case runs, and that size is kept. The cap on PG is what costs start-up time. Holding PG through a fall at slow needs more than xn2's 26 nA, or a start-up that discharges PG directly, and both touch the start-up.
 
 ## Figures
 
-The line bench on the landed circuit with the extracted core (`signoff sim signoff/vref.toml line --corner tt|slow|fast`) gave 76.6 mV at tt, 90.4 mV at slow and 71.2 mV at fast, back within 0.5% after 9.7, 13.3 and 7.0 us. With the caps above the same runs give:
+The line bench on the circuit as it stands, without the hold caps (`signoff sim signoff/vref.toml line`, extracted core), gives:
 
-| corner | dip_mv | worst case | recover_us |
-|---|---|---|---|
-| tt | 22.2 | low-power, 1 fF, fall | 4.1 |
-| slow | 30.4 | low-power, 1 fF, fall | 10.9 |
-| fast | 22.0 | fast, 10 pF, rise | 3.2 |
+| corner | dip_mv | recover_us |
+|---|---|---|
+| tt | 76.6 | 9.7 |
+| slow | 90.4 | 13.3 |
+| fast | 71.3 | 7.0 |
 
-`line_recover` (20 us) is met at every corner, and `line_dip` (24 mV) at tt and fast. At slow it is missed, and it stands in `signoff/pending`.
-
-The startup bench cannot give its rows on the extracted core. It forces the input offset with `alter` on the schematic's instance name xmpb, which the extracted netlist does not hold, so every row is reported as not measured, and its offset cases run without an offset. Its 10 ms ramp case stops at slow with a time step too small in an npn of the extracted core, and a copy of its deck stops the same way on the landed circuit. The figures it prints for the other cases are as follows (low-power and fast mode, 10 us ramp), against rows of 400 and 40 us:
-
-| corner | low-power | fast | after the dip |
-|---|---|---|---|
-| tt | 30.2 us | 28.2 us | 5.6 us |
-| slow | 37.8 us | 33.4 us | 11.6 us |
-| fast | 26.4 us | 24.2 us | 1.4 us |
-
-Fast-mode start-up at slow is past the architecture's 30 us budget, though inside its row. The same deck with the landed amplifier and bias gives 36.9 and 34.6 us at slow, so the caps leave start-up where it was.
-
-The other rows were run again on the extracted core with these caps (the loop run at slow, the psrr run and the iq run with 0.48 pF on IBO). The loop bench gives 73.9 and 72.7 deg at slow and 90.9 and 88.4 deg at fast (low-power, fast), the psrr bench 89.2 and 89.5 dB at slow, the iq bench 3.89 and 13.49 uA at tt, and the noise bench 8.1 and 17.0 uVrms in low-power mode at slow and fast. At tt the loop bench voids its low-power run (the operating point lands with the kicks on) and the noise bench voids its fast-mode run (the operating point lands at VREF of 0 V), while its low-power figure is 11.59 uVrms as before. The caps carry no DC current, so the solver's path rather than the circuit has changed. With the landed amplifier and our bias the noise bench's fast-mode run voids the same way, and with the landed amplifier and bias the loop bench already voided its fast-mode run at tt (kick current 50.6 nA). A nodeset for the bias and start-up nodes in those benches would settle it.
+`line_recover` (20 us) is met at every corner. `line_dip` (24 mV) is missed at every corner and stands in `signoff/pending` with these figures. The landed 8-unit circuit gave 447 mV at slow with 1 fF, so the single sinks and the VDD-side routes of PG, IBT and IBO remove the collapse, and what remains is the VCAS path and the lag of the gate nodes described above.
