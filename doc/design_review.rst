@@ -131,13 +131,12 @@ extracted core and name their run.
      - VDD from 3.6 to 2.7 V in 1 us in low-power mode at the slow corner took VREF to 0.759 V
        with 1 fF on VREF and 91 mV low with 10 pF, because IBO lagged VDD.
      - serious
-     - IBT and IBO now feed one sink each, and PG, IBT and IBO hold against VDD (their routes
-       between VDD shields and MIM caps of 0.38, 0.29 and 0.43 pF to VDD). A 1.3 pF cap across
-       xrs holds VCAS, which had followed VDD through xpv's drain and moved the collectors unequally.
-       The worst deviation is 22.2 mV at tt and 22.0 mV at fast, and 30.4 mV at slow, where the PG
-       sink cannot discharge the node's VSS-side capacitance within the edge. The slow corner stays
-       in ``signoff/pending`` with the attempts in the note on the line step (extracted core,
-       ``signoff sim signoff/vref.toml line``).
+     - IBT and IBO now feed one sink each, and PG, IBT and IBO run between VDD shields, which
+       removes the collapse: the worst deviation is 76.6, 90.4 and 71.3 mV at tt, slow and fast,
+       back within 0.5% in 7 to 13 us (extracted core, ``signoff sim signoff/vref.toml line``).
+       MIM hold caps on the gate nodes and across xrs reached 22 to 30 mV but left the noise bench
+       without an operating point, so they were removed. The row stays in ``signoff/pending`` with
+       the attempts in the note on the line step.
      - line bench in both modes with 1 fF and 10 pF at every corner (rows ``line_dip`` and
        ``line_recover`` of our own), with a known-answer test of its measurement.
    * - 15
@@ -146,7 +145,7 @@ extracted core and name their run.
      - serious
      - The amplifier switches every stage's extra units at their sources from two current-starved
        ramps, and the clamp of the pMOS ramp (XIDD1) sits in its own well, so that the nMOS and pMOS
-       units turn on and off together at every corner. The step is 9.5, 7.3 and 11.8 mV at tt,
+       units turn on and off together at every corner. The step is 9.4, 7.2 and 11.5 mV at tt,
        slow and fast (extracted core, ``signoff sim signoff/vref.toml function``).
      - function bench at every corner (row ``mode_step`` of our own, 12 mV).
    * - 16
