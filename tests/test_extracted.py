@@ -15,12 +15,18 @@ C0 c1 VSS 1.5f
 
 def test_every_npn_loses_self_heating():
     text, count = extracted.without_self_heating(NETLIST)
-    assert count == 2
+    assert count == 1
     lines = text.splitlines()
     assert "X1 c1 vb e VSS npn13g2 nx=1 selft=0" in lines
-    assert "X2 VSS VSS VSS VSS npn13g2 nx=1 selft=0" in lines
     assert "X0 a b VSS rppd l=8.8u w=1u b=0" in lines
     assert "C0 c1 VSS 1.5f" in lines
+
+
+def test_shorted_dummies_are_left_out():
+    text, _ = extracted.without_self_heating(NETLIST + "X3 TAIL TAIL TAIL TAIL sg13_hv_pmos w=1u l=4u\n")
+    assert "X2 " not in text
+    assert "X3 " not in text
+    assert "X0 a b VSS rppd l=8.8u w=1u b=0" in text.splitlines()
 
 
 def test_writes_a_generated_netlist(tmp_path):
