@@ -4,12 +4,12 @@ Before the corners count as closed, each block's shortest bench is run once outs
 
 | bench, figure | slow, -40 C, 3.6 V | fast, 85 C, 2.7 V | slow, bcs passives | fast, wcs passives |
 |---|---|---|---|---|
-| core: box coefficient, code | @CORE@ |
-| dc: VREF at code 8, start-up current | @DC@ |
-| loop: margin low-power, fast | @LOOP@ |
-| startup: fast mode from a 10 us ramp | @SU@ |
+| core: box coefficient, code | 8.26 ppm/C, 7 | 6.86 ppm/C, 11 | 6.92 ppm/C, 11 | 8.26 ppm/C, 7 |
+| dc: VREF at code 8, start-up current | 1.2032 V, 15.6 nA | 1.1912 V, 27.3 nA | not run | 1.2053 V, 28.9 nA |
+| loop: margin low-power, fast | not finished | 90.3 and 90.0 deg | not run | 86.6 and 79.9 deg |
+| startup: fast mode from a 10 us ramp | not run | 20.3 us | not run | 22.7 us |
 
-Every run gave its figures and every figure meets its row. The core's code follows the npn corner (hbt), not the MOS process or the supply, because the core bench feeds VCAS and the tail from the bench.
+Every run that finished gave its figures, and every figure meets its row. The slow-process runs of the loop and startup benches, and the dc bench at slow with bcs passives, were stopped unfinished or not started to free the machine for the sign-off run, so those crossings of the amplifier, the start-up and the bias are not covered on the extracted core. The first landing's schematic runs below covered them. The core's code follows the npn corner (hbt), not the MOS process or the supply, because the core bench feeds VCAS and the tail from the bench.
 
 ## First landing
 
