@@ -37,31 +37,38 @@ The circuit is four hand-written SPICE subcircuits in `circuit/`, joined by `cir
 
 ## Results
 
-Every figure below is from the schematic of the whole reference (transistors, kit models, estimated wire loads), from `signoff run signoff/vref.toml` at the typical, slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 85 C) corners, with 30 fixed-seed mismatch samples at typical. No figure here comes from an extracted layout or from the model, since neither exists yet.
+The figures below come from `signoff run signoff/vref.toml` and `signoff run signoff/vref_core.toml` as `.ci/run` runs them, at the typical, slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives) corners, with 30 fixed-seed mismatch samples at typical. Every figure is from transistors with the extracted core: the drawn core from its Magic extraction and the amplifier, bias and start-up from their schematics with estimated wire loads. No figure comes from a model, since none exists yet.
 
 | row | limit | typical | worst, where | status |
 |---|---|---|---|---|
-| box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 7.5 ppm/C, code 8 | 7.9 ppm/C, slow | met |
-| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 46.5 ppm/C, sample 19 | met |
-| VREF before trim, code 8, 27 C (vref_untrimmed) | 1.176 to 1.224 V | 1.2015 V | 1.1971 to 1.2087 V over process and supply | met |
-| noise 0.1 to 10 Hz, low-power (noise_lp) | at most 25 uVrms | 12.0 uVrms | 17.6 uVrms, fast | met |
-| noise stretch, low-power and fast | at most 15 uVrms | 12.0 and 10.7 uVrms | 17.6 and 16.3 uVrms, fast | missed (stretch) |
-| supply current, low-power (iq_lp) | at most 6 uA | 3.87 uA | | met |
-| supply current, fast (iq_fast) | at most 30 uA | 13.4 uA | | met |
-| rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 87.3 and 87.6 dB | 84.9 and 85.7 dB, fast | met |
-| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 18.2 us | 36.1 us, slow | met |
-| start-up to 0.5%, fast (startup_fast) | at most 40 us | 15.8 us | 22.1 us, slow | met |
-| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 69.6 and 76.4 deg | 60.3 and 67.0 deg, slow | met |
-| settled error through ramp, fast, low-power, fast (function_tt, function) | at most 2% | 0.13% | 0.48%, slow | met |
+| box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 6.58 ppm/C, code 9 | 8.32 ppm/C, slow, code 6 | met |
+| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 9.98 ppm/C over 28 samples, sample 15 at code 15; samples 6 and 7 voided | not measured, pending |
+| VREF before trim, code 8, 27 C (vref_untrimmed) | 1.176 to 1.224 V | 1.1980 V | 1.1936 to 1.2053 V over process and supply | met |
+| noise 0.1 to 10 Hz, low-power (noise_lp) | at most 25 uVrms | 11.6 uVrms | 17.0 uVrms, fast | met |
+| noise stretch, low-power and fast | at most 15 uVrms | 11.6 and 10.3 uVrms | 17.0 and 15.4 uVrms, fast | missed (stretch) |
+| supply current, low-power (iq_lp) | at most 6 uA | 3.89 uA | | met |
+| supply current, fast (iq_fast) | at most 30 uA | 13.5 uA | | met |
+| rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 91.3 and 91.9 dB | 89.2 and 89.5 dB, slow | met |
+| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 27.2 us | 36.9 us, slow | met |
+| start-up to 0.5%, fast (startup_fast) | at most 40 us | 25.0 us | 34.6 us, slow | met |
+| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 83.6 and 79.7 deg | 74.3 and 72.4 deg, slow | met |
+| settled error through ramp, fast, low-power, fast (function_tt, function) | at most 2% | 0.17% | 0.74%, fast | met |
 | model against transistors (model) | at most 1.5 mV | | | not built |
-| start-up with +3 mV and -3 mV on the pair, 10 ms ramp, dip (our own rows) | at most 400 us | 17.6, 17.7, 0 and 5.9 us | 36.0, 36.2, 0 and 12.8 us, slow | met |
+| start-up with +3 mV and -3 mV on the mirror, 10 ms ramp, dip (our own rows) | at most 400 us | 28.3, 27.0, 0 and 10.4 us | 37.4, 37.2, 0 and 14.3 us, slow | met |
+| mode step (mode_step, our own) | at most 12 mV | 9.4 mV | 11.5 mV, fast | met |
+| supply step 2.7 to 3.6 V and back, 1 us edges (line_dip, line_recover, our own) | at most 24 mV, 20 us | 76.6 mV, 9.7 us | 90.4 mV, 13.3 us, slow | dip missed, pending |
 
-A mode change steps VREF by 19 mV at typical (31 mV at the fast corner) and settles within 1 mV in 4.4 us (function bench). No row bounds it, and it stays listed in `signoff/pending`.
+The drawn core alone (`signoff/vref_core.toml`, kind analog) has no DRC error in the kit's KLayout deck, matches its netlist in LVS, and takes 27,125 um² (185 by 147 um). Its own rows, on the extracted core:
+
+| row | limit | typical | slow | fast |
+|---|---|---|---|---|
+| box coefficient of the pair's balance after trim (core_tc) | at most 60 ppm/C | @CT@ | @CS@ | @CF@ |
+| LU.b and wide-metal spacing violations (layout_rules, our own) | 0 | 0 | | |
 
 ![VREF against temperature at five codes](doc/img/vref_temperature.png)
 ![Start-up from a 10 us ramp](doc/img/startup.png)
 
-The two curves come from `make plots` (`tools/plots.py`), which runs the decks in `bench/plot/` on the schematic at the typical corner.
+The two curves come from `make plots` (`tools/plots.py`), which runs the decks in `bench/plot/` on the schematic at the typical corner. They were made on the first landing's circuit and have not been run again.
 
 ## Using it
 
@@ -87,7 +94,7 @@ The flicker fit and the sizing are Python (numpy, scipy, pytest), in `flicker/`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine. It judges every row of the specification at the typical, slow and fast corners and over 30 fixed-seed mismatch samples, checks the committed sizes against a rebuild, and plants the faults listed in `signoff/vref.toml`. Only a last line of SIGNOFF PASS is signed off. Until the whole specification is built, rows and parts not done yet stand in `signoff/pending` with their reasons, and the run ends in SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine. `signoff/vref.toml` (kind models) judges every row of the specification on the whole reference with the extracted core at the typical, slow and fast corners and over 30 fixed-seed mismatch samples, checks the committed sizes against a rebuild, and plants the flicker-fit faults. `signoff/vref_core.toml` (kind analog) runs the kit's DRC and Magic's LVS on the drawn core, simulates its extraction in the core bench, runs our own rule check, and plants the layout fault (a centre-site strap drawn one row low, which LVS catches). Only a last line of SIGNOFF PASS is signed off. Until the whole specification is built, rows and parts not done yet stand in `signoff/pending` with their reasons, and the run ends in SIGNOFF OPEN.
 
 ## Documents
 
