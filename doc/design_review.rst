@@ -90,7 +90,9 @@ extracted core and name their run.
      - A short split on the trim bench (npn mismatch alone against MOS and resistor mismatch alone,
        seeds 1 to 10) put the spread on the npn area draw: 4.1 codes against 0.9 codes one sigma.
        Each site now holds 16 units (Q1 16, Q2 128). Over the 30 samples the codes run from 1 to
-       14 with no end code (schematic, ``signoff sim signoff/vref.toml trim --samples 30``).
+       14 with no end code (schematic, ``signoff sim signoff/vref.toml trim --samples 30``). On
+       the extracted core 28 samples gave 5.8 to 10.0 ppm/C, one of them at code 15, and ngspice
+       voided samples 6 and 7 in the trim sweep, so the row stands in ``signoff/pending``.
      - ``tc_mismatch`` over 30 fixed-seed samples on the extracted core, whose trim bench prints
        ``code`` and ``end_code`` for each sample; the note on npn mismatch keeps the split.
    * - 10
