@@ -62,7 +62,7 @@ The drawn core alone (`signoff/vref_core.toml`, kind analog) has no DRC error in
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
-| box coefficient of the pair's balance after trim (core_tc) | at most 60 ppm/C | @CT@ | @CS@ | @CF@ |
+| box coefficient of the pair's balance after trim (core_tc) | at most 60 ppm/C | 6.93 ppm/C, code 9 | 8.32 ppm/C, code 7 | 6.79 ppm/C, code 11 |
 | LU.b and wide-metal spacing violations (layout_rules, our own) | 0 | 0 | | |
 
 ![VREF against temperature at five codes](doc/img/vref_temperature.png)
