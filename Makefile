@@ -72,10 +72,11 @@ build/layout/vref_core.gds: layout/vref_core.py layout/devices.py circuit/vref_c
 	@mkdir -p $(@D)
 	$(PYTHON) layout/vref_core.py --out $@
 
-# Magic's netlist drops the schematic's selft=0, so the simulated netlist gets it back.
+# Magic's netlist drops the schematic's selft=0 and keeps shorted dummies, so the simulated netlist
+# gets selft=0 back and leaves the dummies out.
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): build/layout/vref_core.gds layout/extracted.py
+$(EXTRACTED): build/layout/vref_core.gds layout/extracted.py layout/extract.toml
 	signoff extract layout/extract.toml vref_core
 	$(PYTHON) layout/extracted.py build/extracted/vref_core.spice $@
 

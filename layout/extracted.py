@@ -21,7 +21,7 @@ def shorted(line):
     return len(nets) >= 2 and len({net.upper() for net in nets}) == 1
 
 
-def without_self_heating(text):
+def as_simulated(text):
     """Joins continuation lines, leaves out shorted dummies, then sets selft=0 on every npn13G2 instance.
     Magic's netlist carries no instance parameter beyond the geometry, so the schematic's selft=0 is
     lost in extraction. A dummy with every terminal on one net carries no current and no charge, as
@@ -52,7 +52,7 @@ def main(argv=None):
     try:
         if not source.is_file():
             raise ExtractedError(f"no extracted netlist {source}")
-        text, count = without_self_heating(source.read_text())
+        text, count = as_simulated(source.read_text())
     except ExtractedError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ C0 c1 VSS 1.5f
 
 
 def test_every_npn_loses_self_heating():
-    text, count = extracted.without_self_heating(NETLIST)
+    text, count = extracted.as_simulated(NETLIST)
     assert count == 1
     lines = text.splitlines()
     assert "X1 c1 vb e VSS npn13g2 nx=1 selft=0" in lines
@@ -23,7 +23,7 @@ def test_every_npn_loses_self_heating():
 
 
 def test_shorted_dummies_are_left_out():
-    text, _ = extracted.without_self_heating(NETLIST + "X3 TAIL TAIL TAIL TAIL sg13_hv_pmos w=1u l=4u\n")
+    text, _ = extracted.as_simulated(NETLIST + "X3 TAIL TAIL TAIL TAIL sg13_hv_pmos w=1u l=4u\n")
     assert "X2 " not in text
     assert "X3 " not in text
     assert "X0 a b VSS rppd l=8.8u w=1u b=0" in text.splitlines()
@@ -38,12 +38,12 @@ def test_writes_a_generated_netlist(tmp_path):
 
 def test_netlist_without_npn_fails():
     with pytest.raises(extracted.ExtractedError, match="no npn13G2"):
-        extracted.without_self_heating(".subckt x a\nR1 a 0 1k\n.ends\n")
+        extracted.as_simulated(".subckt x a\nR1 a 0 1k\n.ends\n")
 
 
 def test_npn_that_already_sets_selft_fails():
     with pytest.raises(extracted.ExtractedError, match="already sets selft"):
-        extracted.without_self_heating(".subckt x a\nX1 a a 0 0 npn13g2 nx=1 selft=1\n.ends\n")
+        extracted.as_simulated(".subckt x a\nX1 a a 0 0 npn13g2 nx=1 selft=1\n.ends\n")
 
 
 def test_missing_or_garbled_netlist_fails(tmp_path, capsys):
