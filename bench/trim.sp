@@ -5,7 +5,6 @@
 .options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
 .control
-save v(vref) @n.xdut.xstart.xkickb.nsg13_hv_pmos[ids] @n.xdut.xstart.xkicko.nsg13_hv_nmos[ids] @n.xdut.xstart.xkickv.nsg13_hv_pmos[ids] @n.xdut.xstart.xthr.nsg13_hv_nmos[ids] @n.xdut.xstart.xstat.nsg13_hv_nmos[ids] @n.xdut.xstart.xrefa.nsg13_hv_pmos[ids] @n.xdut.xstart.xvu.nsg13_hv_pmos[ids]
 op
 set best_ppm = 1e9
 set best_code = -1
@@ -31,21 +30,28 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
       reset
 
-      * 13 temperatures, each sweep from 27 C, where the operating point is found most easily
-      dc temp 27 -40 -11.16666
+      * Each sweep starts from 27 C, where the operating point is found most easily, and steps
+      * about 3.2 C: 22 temperatures down to -40 C and 19 up to 85 C. In steps of 10 C two mismatch
+      * samples left the running branch between 66 and 75 C on the extracted core, and ngspice
+      * stopped with a transient operating point that failed; the same point solved by itself ran.
+      * ENABLE is high while the start-up kicks, and node voltages are kept at every step of a
+      * sweep, where a device current is not.
+      dc temp 27 -40 -3.190476
       let vout = v(vref)
-      let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xstat.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xrefa.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xvu.nsg13_hv_pmos[ids]))*1e9
+      let enable = v(xdut.xstart.enable)
       let cold_max = vecmax(vout)
       let cold_min = vecmin(vout)
-      let cold_mean = mean(vout)
-      let cold_kick = vecmax(kick)
+      let cold_sum = mean(vout)*length(vout)
+      let cold_count = length(vout)
+      let cold_enable = vecmax(enable - 0.5*v(vdd))
       set cold_max = "$&cold_max"
       set cold_min = "$&cold_min"
-      set cold_mean = "$&cold_mean"
-      set cold_kick = "$&cold_kick"
-      dc temp 27 85 9.66666
+      set cold_sum = "$&cold_sum"
+      set cold_count = "$&cold_count"
+      set cold_enable = "$&cold_enable"
+      dc temp 27 85 3.222222
       let vout = v(vref)
-      let kick = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xstat.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xrefa.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xvu.nsg13_hv_pmos[ids]))*1e9
+      let enable = v(xdut.xstart.enable)
       let vref27 = vout[0]
       let high = vecmax(vout)
       if $cold_max gt high
@@ -58,7 +64,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
       * Codes and mismatch move VREF by several percent, so this window only tells the running
       * reference from the zero-current and latched states.
-      if low ge 1.0 and high le 1.4 and vecmax(kick) le 50 and $cold_kick le 50
+      if low ge 1.0 and high le 1.4 and vecmax(enable - 0.5*v(vdd)) le 0 and $cold_enable le 0
         set running = 1
       end
     end
@@ -69,7 +75,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if $running = 0
     echo "Error: code $code leaves the running reference in the sweep from both guesses, so this run is void"
   end
-  let box = (high - low)/((7*mean(vout) + 7*$cold_mean - vref27)/13)/125*1e6
+  * The mean counts each temperature once, 27 C being the first point of both sweeps.
+  let box = (high - low)/((mean(vout)*length(vout) + $cold_sum - vref27)/(length(vout) + $cold_count - 1))/125*1e6
   if $code = 0
     set vref_low = "$&vref27"
   end

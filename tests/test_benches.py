@@ -60,6 +60,12 @@ def test_trim_finds_the_flat_code(tmp_path, best):
     assert figures["end_code"] == (1 if best in (0, 15) else 0)
 
 
+@needs_ngspice
+def test_trim_voids_a_run_whose_start_up_kicks_when_hot(tmp_path):
+    with pytest.raises(bench.BenchError, match="leaves the running reference"):
+        stand_in(tmp_path, "trim", "trim_dut.spice", copt=3, kick_above=70)
+
+
 def core_stand_in(tmp_path, **params):
     """Runs the core bench on a stand-in core whose balance point is known."""
     text = (ROOT / "bench" / "core.sp").read_text()
