@@ -2,7 +2,9 @@
 .include circuit/vref.spice
 .include bench/pins.spice
 .param lp=0 tlp1=150u tlp2=650u
-.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
+* vntol is 10 uV, 600 times inside the narrowest window these benches judge (0.5% of VREF); at
+* 1 uV the extracted npn array stopped transients with a time step too small.
+.options method=gear reltol=1e-4 vntol=1e-5 itl1=500 rshunt=1e12
 
 .control
 * Fast from the ramp, low-power from 150 us, fast again from 650 us

@@ -1,7 +1,9 @@
 * geode-vref iq bench
 .include circuit/vref.spice
 .include bench/pins.spice
-.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
+* vntol is 10 uV, 600 times inside the narrowest window these benches judge (0.5% of VREF); at
+* 1 uV the extracted npn array stopped transients with a time step too small.
+.options method=gear reltol=1e-4 vntol=1e-5 itl1=500 rshunt=1e12
 
 .control
 set modes = ( 1 0 )

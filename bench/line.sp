@@ -1,7 +1,9 @@
 * geode-vref line bench
 .include circuit/vref.spice
 .param vdd=3.3 lp=1 cload=10p
-.options method=gear reltol=1e-4 itl1=500 rshunt=1e12
+* vntol is 10 uV, 600 times inside the narrowest window these benches judge (0.5% of VREF); at
+* 1 uV the extracted npn array stopped transients with a time step too small.
+.options method=gear reltol=1e-4 vntol=1e-5 itl1=500 rshunt=1e12
 
 * SUPPLY
 * The steps span the whole supply range whatever the corner's own supply: a 10 us ramp to 2.7 V,

@@ -24,6 +24,7 @@ foreach case $cases
   alterparam tramp = 10u
   alterparam tdip = 1
   set tolerance = 1e-4
+  set truncation = 7
   if $case = 2
     alterparam lp = 0
     set stop = 200u
@@ -39,9 +40,12 @@ foreach case $cases
     set start = 10m
     set stop = 11m
     set step = 5u
-    * The extracted array stops this ramp with "timestep too small" near 0.86 V at the slow corner.
-    * A looser reltol passes it, and the 0.5% window stays five times wider than reltol.
+    * The extracted array stops this ramp with "timestep too small" as it starts to conduct, near
+    * 0.6 to 0.9 V. A looser reltol, with the 0.5% window five times wider, passed it until the bias
+    * got its hold caps; a truncation tolerance of 1 instead of 7, which shortens the steps, passes
+    * it at every corner since.
     set tolerance = 1e-3
+    set truncation = 1
   end
   if $case = 6
     alterparam tdip = 500u
@@ -49,7 +53,9 @@ foreach case $cases
     set stop = 1500u
   end
   reset
-  option reltol=$tolerance
+  * vntol of 10 uV, 600 times inside the 0.5% window: at 1 uV the extracted npn array stopped
+  * transients with a time step too small.
+  option reltol=$tolerance vntol=1e-5 trtol=$truncation
   * The offset goes on the mirror's output device, because the extracted pair keeps no device name.
   * The mirror's gm is 1.19 to 1.26 times the pair's over the corners, so 3 mV there is 3.6 to 3.8 mV
   * at the input.

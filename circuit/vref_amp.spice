@@ -3,7 +3,7 @@
 * MODE
 * LPB is high and LPD low in fast mode. They switch the extra units of every stage at their sources
 * while the bias currents stay put, so no gate node moves on a mode change. Both come from
-* current-starved inverters at 100 nA into 0.8 pF, so their edges are linear ramps of equal slope
+* current-starved inverters at 100 nA into 1.2 pF, so their edges are linear ramps of equal slope
 * that the loop can follow, and two diodes clamp each a little past the switch threshold, so that
 * the nMOS and pMOS switches turn on and off together. LPB's cap returns to VSS and LPD's to VDD, so
 * that each holds its switches off through a supply step in low-power mode.
@@ -21,7 +21,7 @@ XILN LPB LP SBN VSS sg13_hv_nmos w=0.5u l=0.5u
 XILCN SBN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; 100 nA
 XILD1 LPB LPB LBC VSS sg13_hv_nmos w=2u l=4u   ; clamp at two VGS
 XILD2 LBC LBC VSS VSS sg13_hv_nmos w=2u l=4u
-XCLPB LPB VSS cap_cmim w=23u l=23u   ; 0.8 pF, about 0.12 V/us
+XCLPB LPB VSS cap_cmim w=28u l=28u   ; 1.2 pF, about 0.08 V/us
 
 XIDP LPD LPF SDP VDD sg13_hv_pmos w=1u l=0.5u
 XIDCP SDP IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; 100 nA
@@ -29,7 +29,7 @@ XIDN LPD LPF SDN VSS sg13_hv_nmos w=0.5u l=0.5u
 XIDCN SDN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; 100 nA
 XIDD1 LPD LPD LDC LDC sg13_hv_pmos w=3u l=2u   ; clamp at two VSG below VDD; own well, so no body effect
 XIDD2 LDC LDC VDD VDD sg13_hv_pmos w=3u l=2u   ; W/L 1.5 puts the clamp within 60 mV of LPB's at every corner
-XCLPD LPD VDD cap_cmim w=23u l=23u   ; as XCLPB
+XCLPD LPD VDD cap_cmim w=28u l=28u   ; as XCLPB
 
 * TAIL SOURCE
 XMBT IBT IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; diode, 100 nA

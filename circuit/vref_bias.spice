@@ -25,12 +25,20 @@ xpv VCAS PG VDD VDD sg13_hv_pmos w=24u l=4u ng=3   ; 150 nA, three fingers of xp
 xrep VCAS VCAS VX VSS sg13_hv_nmos w=2u l=6.6u ng=1 ; core cascode W/L scaled by 0.15/0.5, matches its VGS within 11 mV
 xrs VX VY VSS rhigh w=0.5u l=36u b=44             ; PTAT part of VX, same legs as xr
 xqv VY VY VSS VSS npn13G2 Nx=1 selft=0             ; CTAT part of VX, selft off as it stalls at zero current
+xcvx VX VY cap_cmim w=30u l=30u                 ; 1.35 pF, holds VX-VY through a supply step
 
 * IBT AND IBO SINKS
 * The amplifier switches its own units with the mode, so both sinks carry 100 nA in either mode and
 * LP goes no further than the port.
 xt IBT NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2   ; two fingers of xn5
 xo IBO NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2
+
+* HOLD CAPS
+* pMOS gate capacitance to VDD holds each pMOS gate node to the supply through a step. A larger cap
+* on PG slows start-up at the slow corner, where xn2 alone discharges it.
+xcpg VDD PG VDD VDD sg13_hv_pmos w=30u l=10u ng=3     ; 0.65 to 0.9 pF over the corners (VSG 0.54 to 0.74 V)
+xcibt VDD IBT VDD VDD sg13_hv_pmos w=16u l=10u ng=2   ; 0.5 to 0.65 pF
+xcibo VDD IBO VDD VDD sg13_hv_pmos w=24u l=10u ng=3   ; 0.75 to 0.95 pF
 
 * WIRE LOADS
 * PG, IBT and IBO run between VDD shields, so their capacitance returns to VDD and they follow a

@@ -77,7 +77,8 @@ extracted core and name their run.
      - serious
      - The dc, noise, psrr and loop benches print VREF and the start-up current at their operating
        point and void the run outside 1.200 V ±2% or above 50 nA. The trim bench, whose codes and
-       mismatch move VREF by several percent, voids a sweep outside 1.0 to 1.4 V or above 50 nA.
+       mismatch move VREF by several percent, voids a sweep outside 1.0 to 1.4 V or with the
+       start-up's ENABLE high at any of its temperatures.
        Start-up is judged against its settled value, which is held to 1.200 V ±2%, and quiescent
        current is taken from a transient.
      - checks in the dc, noise, psrr, loop and trim benches, and in the startup, iq and function
@@ -134,11 +135,11 @@ extracted core and name their run.
        with 1 fF on VREF and 91 mV low with 10 pF, because IBO lagged VDD.
      - serious
      - IBT and IBO now feed one sink each, and PG, IBT and IBO run between VDD shields, which
-       removes the collapse: the worst deviation is 76.6, 90.4 and 71.3 mV at tt, slow and fast,
-       back within 0.5% in 7 to 13 us (extracted core, ``signoff sim signoff/vref.toml line``).
-       MIM hold caps on the gate nodes and across xrs reached 22 to 30 mV but left the noise bench
-       without an operating point, so they were removed. The row stays in ``signoff/pending`` with
-       the attempts in the note on the line step.
+       removes the collapse (76.6, 90.4 and 71.3 mV at tt, slow and fast). pMOS gate capacitance
+       to VDD then holds PG, IBT and IBO through the step, and a 1.35 pF MIM cap across xrs holds
+       VCAS. The worst deviation is 18.0, 23.4 and 18.0 mV at tt, slow and fast, back within 0.5%
+       in 3.5 to 10.4 us (extracted core, ``signoff sim signoff/vref.toml line``). The note on the
+       line step keeps the split of the dip and the attempts.
      - line bench in both modes with 1 fF and 10 pF at every corner (rows ``line_dip`` and
        ``line_recover`` of our own), with a known-answer test of its measurement.
    * - 15
@@ -147,8 +148,10 @@ extracted core and name their run.
      - serious
      - The amplifier switches every stage's extra units at their sources from two current-starved
        ramps, and the clamp of the pMOS ramp (XIDD1) sits in its own well, so that the nMOS and pMOS
-       units turn on and off together at every corner. The step is 9.4, 7.2 and 11.5 mV at tt,
-       slow and fast (extracted core, ``signoff sim signoff/vref.toml function``).
+       units turn on and off together at every corner. The bias's hold caps for finding 14 took the
+       step at the fast corner past 12 mV, so both ramps got 1.2 pF instead of 0.8 pF. The step is
+       7.4, 6.1 and 8.9 mV at tt, slow and fast (extracted core, ``signoff sim signoff/vref.toml
+       function``).
      - function bench at every corner (row ``mode_step`` of our own, 12 mV).
    * - 16
      - The bench tests were marked to skip where ngspice is missing, so CI could pass with no

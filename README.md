@@ -41,22 +41,22 @@ The figures below come from `signoff run signoff/vref.toml` and `signoff run sig
 
 | row | limit | typical | worst, where | status |
 |---|---|---|---|---|
-| box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 6.58 ppm/C, code 9 | 8.32 ppm/C, slow, code 6 | met |
+| box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 6.57 ppm/C, code 9 | 8.24 ppm/C, slow, code 6 | met |
 | box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 9.98 ppm/C over 28 samples, sample 15 at code 15; samples 6 and 7 voided | not measured, pending |
 | VREF before trim, code 8, 27 C (vref_untrimmed) | 1.176 to 1.224 V | 1.1980 V | 1.1936 to 1.2053 V over process and supply | met |
 | noise 0.1 to 10 Hz, low-power (noise_lp) | at most 25 uVrms | 11.6 uVrms | 17.0 uVrms, fast | met |
 | noise stretch, low-power and fast | at most 15 uVrms | 11.6 and 10.3 uVrms | 17.0 and 15.4 uVrms, fast | missed (stretch) |
 | supply current, low-power (iq_lp) | at most 6 uA | 3.89 uA | | met |
 | supply current, fast (iq_fast) | at most 30 uA | 13.5 uA | | met |
-| rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 91.3 and 91.9 dB | 89.2 and 89.5 dB, slow | met |
-| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 27.2 us | 36.9 us, slow | met |
-| start-up to 0.5%, fast (startup_fast) | at most 40 us | 25.0 us | 34.6 us, slow | met |
-| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 83.6 and 79.7 deg | 74.3 and 72.4 deg, slow | met |
+| rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 91.3 and 92.0 dB | 89.2 and 89.5 dB, slow | met |
+| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 31.0 us | 39.5 us, slow | met |
+| start-up to 0.5%, fast (startup_fast) | at most 40 us | 29.0 us | 38.2 us, slow | met |
+| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 83.3 and 80.1 deg | 73.9 and 72.7 deg, slow | met |
 | settled error through ramp, fast, low-power, fast (function_tt, function) | at most 2% | 0.17% | 0.74%, fast | met |
 | model against transistors (model) | at most 1.5 mV | | | not built |
-| start-up with +3 mV and -3 mV on the mirror, 10 ms ramp, dip (our own rows) | at most 400 us | 28.3, 27.0, 0 and 10.4 us | 37.4, 37.2, 0 and 14.3 us, slow | met |
-| mode step (mode_step, our own) | at most 12 mV | 9.4 mV | 11.5 mV, fast | met |
-| supply step 2.7 to 3.6 V and back, 1 us edges (line_dip, line_recover, our own) | at most 24 mV, 20 us | 76.6 mV, 9.7 us | 90.4 mV, 13.3 us, slow | dip missed, pending |
+| start-up with +3 mV and -3 mV on the mirror, 10 ms ramp, dip (our own rows) | at most 400 us | 31.9, 30.8, 0 and 6.8 us | 39.6, 39.4, 0 and 11.5 us, slow | met |
+| mode step (mode_step, our own) | at most 12 mV | 7.4 mV | 8.9 mV, fast | met |
+| supply step 2.7 to 3.6 V and back, 1 us edges (line_dip, line_recover, our own) | at most 24 mV, 20 us | 18.0 mV, 4.3 us | 23.4 mV, 10.4 us, slow | met |
 
 The drawn core alone (`signoff/vref_core.toml`, kind analog) has no DRC error in the kit's KLayout deck, matches its netlist in LVS, and takes 27,125 um² (185 by 147 um). Its own rows, on the extracted core:
 

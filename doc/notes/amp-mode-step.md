@@ -62,8 +62,12 @@ These come from a copy of the function bench deck with the nodes saved (extracte
 | slow | 2.4 mV | 7.3 mV | 0.27% |
 | fast | 9.0 mV | 11.8 mV | 0.74% |
 
-The `mode_step` row (12 mV) is met at every corner. These runs include the supply step caps of the bias (see the note on the line step), which moved the fast corner's figure from 11.7 to 11.8 mV.
+The `mode_step` row (12 mV) was met at every corner. These runs included the MIM supply step caps of the bias that were later removed (see the note on the line step), which had moved the fast corner's figure from 11.7 to 11.8 mV.
+
+## Slower ramps
+
+The bias's MOS hold caps (the note on the line step) took the step at the fast corner to 12.1 mV, past the row, and 12.6 mV with a shorter beta multiplier that was tried with them (function bench at the fast corner, extracted core). Since the step comes from the units' turn-on, a slower turn-on is the direct lever: XCLPB and XCLPD grew from 0.8 to 1.2 pF (28 by 28 um), so both ramps fall to about 0.08 V/us at typical. The step at the fast corner fell to 9.2 mV with that shorter beta multiplier, and the fast-mode settling after the change rose from 4.9 to 5.9 us.
 
 ## Still open
 
-The change to fast mode at the fast corner steps VREF by 10.5 to 11.9 mV whatever the LPD clamp, with both switch types turning on within 0.1 us of each other, so the row has only 0.2 mV to spare there. The step comes from the turn-on itself (charge injection and the loop's response to the units' current), which is where to look next.
+Before the slower ramps, the change to fast mode at the fast corner stepped VREF by 10.5 to 11.9 mV whatever the LPD clamp, with both switch types turning on within 0.1 us of each other. The step comes from the turn-on itself (charge injection and the loop's response to the units' current).

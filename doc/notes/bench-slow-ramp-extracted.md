@@ -9,3 +9,7 @@ The extraction adds the array's coupling capacitance between C2, VB and E2, whic
 ## Fix
 
 The 10 ms ramp case alone runs at `reltol=1e-3`, set after each `reset`, because `reset` restores the deck's `.options`. The other cases keep `reltol=1e-4`. The case's 0.5% window is five times reltol. The same run then gave 0 us for the slow ramp, with 36.9 and 34.6 us for the 10 us ramps in low-power and fast mode, 37.4 and 37.0 us with the forced offsets and 14.4 us after the dip (slow corner, extracted core).
+
+## After the bias's hold caps
+
+With the MOS hold caps and the MIM cap across xrs in the bias (the note on the line step), the same case stopped again with "timestep too small" in one Q2 unit, near 0.87 V at the slow corner, and other circuits tried on the way stopped it at typical or fast instead. Copies of the bench deck with this case alone (slow corner, extracted core) showed which settings pass it: reltol 3e-3 and vntol 100 uV did not; abstol 10 pA, chgtol 1e-16 and trtol 1 each did, and chgtol and trtol also at typical and fast. Of these, trtol 1 (the default is 7) only shortens the steps, so the case now runs with it, on top of reltol 1e-3. Every transient bench also runs at vntol 10 uV instead of 1 uV: with another bias tried on the way, the line bench's fast-mode case at slow had stopped the same way at 1 uV and passed at 10 uV.
