@@ -92,8 +92,10 @@ extracted core and name their run.
        seeds 1 to 10) put the spread on the npn area draw: 4.1 codes against 0.9 codes one sigma.
        Each site now holds 16 units (Q1 16, Q2 128). Over the 30 samples the codes run from 1 to
        14 with no end code (schematic, ``signoff sim signoff/vref.toml trim --samples 30``). On
-       the extracted core 28 samples gave 5.8 to 10.0 ppm/C, one of them at code 15, and ngspice
-       voided samples 6 and 7 in the trim sweep, so the row stands in ``signoff/pending``.
+       the extracted core, with the trim sweep in steps of 3.2 C (10 C steps had lost two samples
+       to a failed operating point, see the note on the trim sweep), 29 samples chose codes 3 to
+       14 at 6.0 to 8.3 ppm/C and sample 15 took end code 15 at 14.1 ppm/C (``signoff sim
+       signoff/vref.toml trim --samples 30``). The aim of no end code is missed by that sample.
      - ``tc_mismatch`` over 30 fixed-seed samples on the extracted core, whose trim bench prints
        ``code`` and ``end_code`` for each sample; the note on npn mismatch keeps the split.
    * - 10

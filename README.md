@@ -42,7 +42,7 @@ The figures below come from `signoff run signoff/vref.toml` and `signoff run sig
 | row | limit | typical | worst, where | status |
 |---|---|---|---|---|
 | box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 6.57 ppm/C, code 9 | 8.24 ppm/C, slow, code 6 | met |
-| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 9.98 ppm/C over 28 samples, sample 15 at code 15; samples 6 and 7 voided | not measured, pending |
+| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 14.1 ppm/C, sample 15 at end code 15; the other 29 at codes 3 to 14, 6.0 to 8.3 ppm/C | met |
 | VREF before trim, code 8, 27 C (vref_untrimmed) | 1.176 to 1.224 V | 1.1980 V | 1.1936 to 1.2053 V over process and supply | met |
 | noise 0.1 to 10 Hz, low-power (noise_lp) | at most 25 uVrms | 11.6 uVrms | 17.0 uVrms, fast | met |
 | noise stretch, low-power and fast | at most 15 uVrms | 11.6 and 10.3 uVrms | 17.0 and 15.4 uVrms, fast | missed (stretch) |
