@@ -202,7 +202,7 @@ XR2L R2K R2L VSS rppd w=1u l=104.8u
 XR2M R2L R2M VSS rppd w=1u l=104.8u
 XR2N R2M R2N VSS rppd w=1u l=104.8u
 XR2O R2N R2O VSS rppd w=1u l=104.8u
-XR2P R2O T0 VSS rppd w=1u l=57.9u   ; centres R2/R1 on the zero-TC point
+XR2P R2O T0 VSS rppd w=1u l=72.0u   ; centres the trim range on the mismatch samples' codes
 
 * TRIM
 * Units of 0.55% of R2; a set bit opens its switch and adds its units, so VREF rises with the code.

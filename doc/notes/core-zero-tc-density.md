@@ -10,17 +10,19 @@ Both changes lower VB at the old R2. VBE1 falls by about VT·ln 4 (36 mV), and R
 
 R2 grows by 18%, from 13 units of 104.8 um plus 28 um to 15 units of 104.8 um plus a centring strip (XR2P), all 1 um wide rppd. The trim units grow with it from 7.45 to 9.4 um, 0.55% of R2, so the 16 codes span about ±4.1% of the PTAT term. The divider is unchanged (Ra/Rb of 2/13 rhigh units, 470 kOhm Thevenin), because VB at the zero-TC point did not move.
 
-XR2P was set on the trim bench at typical and then shortened by one trim unit, because the 30 mismatch samples chose codes about one lower than the nominal core. It is 57.9 um.
+XR2P was set on the trim bench at typical and then shortened by one trim unit, because the 30 mismatch samples chose codes about one lower than the nominal core. It was 57.9 um.
+
+On the extracted core the 30 samples chose codes 3 to 15, 8.9 on average against the range's centre of 7.5, and sample 15 sat at code 15 with 14.1 ppm/C: its flattest point lay beyond the range (`signoff sim signoff/vref.toml trim --samples 30`, trim sweep in steps of 3.2 C). XR2P therefore grew by one and a half trim units to 72.0 um, which moves every sample's code down by about one and a half. The rebuilt sizes follow from the new operating point (G from the typical operating point; the pair 61 um and the mirror 71 um wide, from 60 and 70), and the layout script draws them. The samples then chose codes 2 to 15: sample 15 still takes code 15, now at 7.0 ppm/C, so its flattest point lies at the end of the range. Across the 30 samples the flattest points span about 13.5 codes of the 16, so no centring puts all of them on codes 1 to 14; a trim unit about 15% longer would, at the cost of a coarser step.
 
 | trim bench | tt | slow | fast |
 |---|---|---|---|
-| code | 9 | 6 | 11 |
-| tc_ppm | 6.58 | 8.32 | 7.21 |
-| range_mv | 44.9 | 44.8 | 45.0 |
+| code | 8 | 5 | 9 |
+| tc_ppm | 7.88 | 6.34 | 7.01 |
 | end_code | 0 | 0 | 0 |
 
-| dc bench, code 8, 27 C | tt | slow | fast |
+| core bench (core_tc) | tt | slow | fast |
 |---|---|---|---|
-| vref_v | 1.1980 | 1.2053 | 1.1936 |
+| code | 8 | 5 | 9 |
+| tc_ppm | 7.59 | 6.33 | 7.46 |
 
-Both tables are from `signoff sim signoff/vref.toml trim|dc --corner ...` on the schematic (trim with `--samples 0`). The operating point at typical gives IC of 0.509 uA in Q1, RC of 652 kOhm (IC·RC of 0.33 V), R1 of 108 kOhm and an effective R2 of 454 kOhm, so R2/R1 is 4.2, and `make size MODE=lp` takes a noise gain G of 1.556 from it. The pair grows from 53 to 60 um and the mirror from 62 to 70 um, both 4 um long.
+The tables are from the extracted core with XR2P of 72.0 um: the trim bench from `signoff sim signoff/vref.toml trim --samples 30` (its three corner runs) and the core bench from `signoff run signoff/vref_core.toml`. The figures with XR2P of 57.9 um on the schematic were codes 9, 6 and 11 at 6.58, 8.32 and 7.21 ppm/C, with VREF at code 8 and 27 C of 1.1980, 1.2053 and 1.1936 V. The operating point at typical gives IC of 0.509 uA in Q1, RC of 652 kOhm (IC·RC of 0.33 V), R1 of 108 kOhm and an effective R2 of 454 kOhm, so R2/R1 is 4.2, and `make size MODE=lp` takes a noise gain G of 1.556 from it. The pair grew from 53 to 60 um and the mirror from 62 to 70 um, both 4 um long. With XR2P of 72.0 um the effective R2 is 458 kOhm, G is 1.568, and the pair and mirror are 61 and 71 um wide.
