@@ -205,22 +205,22 @@ XR2O R2N R2O VSS rppd w=1u l=104.8u
 XR2P R2O T0 VSS rppd w=1u l=72.0u   ; centres the trim range on the mismatch samples' codes
 
 * TRIM
-* Units of 0.55% of R2; a set bit opens its switch and adds its units, so VREF rises with the code.
-XRT0 T0 T1 VSS rppd w=1u l=9.4u
-XRT1A T1 T1A VSS rppd w=1u l=9.4u
-XRT1B T1A T2 VSS rppd w=1u l=9.4u
-XRT2A T2 T2A VSS rppd w=1u l=9.4u
-XRT2B T2A T2B VSS rppd w=1u l=9.4u
-XRT2C T2B T2C VSS rppd w=1u l=9.4u
-XRT2D T2C T3 VSS rppd w=1u l=9.4u
-XRT3A T3 T3A VSS rppd w=1u l=9.4u
-XRT3B T3A T3B VSS rppd w=1u l=9.4u
-XRT3C T3B T3C VSS rppd w=1u l=9.4u
-XRT3D T3C T3D VSS rppd w=1u l=9.4u
-XRT3E T3D T3E VSS rppd w=1u l=9.4u
-XRT3F T3E T3F VSS rppd w=1u l=9.4u
-XRT3G T3F T3G VSS rppd w=1u l=9.4u
-XRT3H T3G VSS VSS rppd w=1u l=9.4u
+* Units of 0.62% of R2; a set bit opens its switch and adds its units, so VREF rises with the code.
+XRT0 T0 T1 VSS rppd w=1u l=10.8u
+XRT1A T1 T1A VSS rppd w=1u l=10.8u
+XRT1B T1A T2 VSS rppd w=1u l=10.8u
+XRT2A T2 T2A VSS rppd w=1u l=10.8u
+XRT2B T2A T2B VSS rppd w=1u l=10.8u
+XRT2C T2B T2C VSS rppd w=1u l=10.8u
+XRT2D T2C T3 VSS rppd w=1u l=10.8u
+XRT3A T3 T3A VSS rppd w=1u l=10.8u
+XRT3B T3A T3B VSS rppd w=1u l=10.8u
+XRT3C T3B T3C VSS rppd w=1u l=10.8u
+XRT3D T3C T3D VSS rppd w=1u l=10.8u
+XRT3E T3D T3E VSS rppd w=1u l=10.8u
+XRT3F T3E T3F VSS rppd w=1u l=10.8u
+XRT3G T3F T3G VSS rppd w=1u l=10.8u
+XRT3H T3G VSS VSS rppd w=1u l=10.8u
 
 * Wide switches keep their on-resistance, and its temperature drift, near 1% of a unit.
 XMT0 T0 TB0 T1 VSS sg13_hv_nmos w=20u l=0.5u ng=2

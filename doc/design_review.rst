@@ -94,11 +94,11 @@ extracted core and name their run.
        14 with no end code (schematic, ``signoff sim signoff/vref.toml trim --samples 30``). On
        the extracted core, with the trim sweep in steps of 3.2 C (10 C steps had lost two samples
        to a failed operating point, see the note on the trim sweep), the samples chose codes 3 to
-       15, and sample 15 took end code 15 at 14.1 ppm/C. XR2P then grew by one and a half trim
-       units (72.0 um) to centre the range on the samples; sample 15 still takes code 15, now at
-       7.0 ppm/C, because the samples' flattest points span about 13.5 of the 16 codes. The aim of
-       no end code is missed by that sample; a trim unit about 15% longer would meet it. Figures
-       in the note on the zero-TC point and in the README.
+       15, and one took end code 15 at 14.1 ppm/C. Centring the range (XR2P 72.0 um) left one
+       sample at code 15, because the samples' flattest points spanned about 13.5 of the 16 codes.
+       The trim unit then grew by 15% to 10.8 um (0.62% of R2): the 30 samples choose codes 1 to
+       13 with no end code, at 5.8 to 8.7 ppm/C (``signoff sim signoff/vref.toml trim --samples
+       30``, extracted core). Figures in the note on the zero-TC point and in the README.
      - ``tc_mismatch`` over 30 fixed-seed samples on the extracted core, whose trim bench prints
        ``code`` and ``end_code`` for each sample; the note on npn mismatch keeps the split.
    * - 10
@@ -117,15 +117,15 @@ extracted core and name their run.
      - Cc of 8.4 pF with Rz of 103 kOhm, sized with the loop bench in fast mode at the slow corner on
        estimated loads. The Q2 collector rows run at minimum width on Metal3 and the straps on
        Metal4, and the extraction gives 181 fF of wiring on C2 and 161 fF on VB. On the extracted
-       core the loop bench gives 73.8 and 72.8 deg at the slow corner (low-power, fast).
+       core the loop bench gives 73.7 and 72.8 deg at the slow corner (low-power, fast).
      - loop bench on the extracted core at every corner (``pm_lp``, ``pm_fast``).
    * - 12
      - The 16-unit core runs each npn at a quarter of the current density, so with the old R2 the
        dc bench gave 1.118 V at code 8 and the trim search ran to code 15 at 70 ppm/C.
      - minor
      - R2 grows 18% (15 units of 104.8 um plus a centring strip, now 72.0 um), the trim unit
-       grows with it to 0.55% of R2, and the divider stays. On the extracted core the trim bench
-       chooses codes 8, 5 and 9 at tt, slow and fast at 6.3 to 7.9 ppm/C.
+       grows with it (now 10.8 um, 0.62% of R2), and the divider stays. On the extracted core the
+       trim bench chooses codes 7, 4 and 8 at tt, slow and fast at 6.1 to 7.5 ppm/C.
      - trim bench (``tc_trimmed``) and dc bench (``vref_untrimmed``) on the extracted core.
    * - 13
      - The core bench with SENSE open saturates the sense unit, moving the balance at code 8 from
@@ -142,7 +142,7 @@ extracted core and name their run.
      - IBT and IBO now feed one sink each, and PG, IBT and IBO run between VDD shields, which
        removes the collapse (76.6, 90.4 and 71.3 mV at tt, slow and fast). pMOS gate capacitance
        to VDD then holds PG, IBT and IBO through the step, and a 1.35 pF MIM cap across xrs holds
-       VCAS. The worst deviation is 18.2, 23.4 and 18.1 mV at tt, slow and fast, back within 0.5%
+       VCAS. The worst deviation is 18.7, 23.6 and 18.5 mV at tt, slow and fast, back within 0.5%
        in 3.5 to 10.4 us (extracted core, ``signoff sim signoff/vref.toml line``). The note on the
        line step keeps the split of the dip and the attempts.
      - line bench in both modes with 1 fF and 10 pF at every corner (rows ``line_dip`` and
@@ -155,7 +155,7 @@ extracted core and name their run.
        ramps, and the clamp of the pMOS ramp (XIDD1) sits in its own well, so that the nMOS and pMOS
        units turn on and off together at every corner. The bias's hold caps for finding 14 took the
        step at the fast corner past 12 mV, so both ramps got 1.2 pF instead of 0.8 pF. The step is
-       7.3, 6.1 and 9.1 mV at tt, slow and fast (extracted core, ``signoff sim signoff/vref.toml
+       7.4, 6.1 and 9.2 mV at tt, slow and fast (extracted core, ``signoff sim signoff/vref.toml
        function``).
      - function bench at every corner (row ``mode_step`` of our own, 12 mV).
    * - 16

@@ -563,9 +563,11 @@ def mos_groups(kit, devices):
     def dummy():
         return Mos(kit, "sg13_hv_pmos", half, a["params"]["l"], fingers, tail, tail, tail)
 
-    pair_row = [Tap(kit, "ntap1", tail), dummy(), make(a, fingers, half), make(b, fingers, half),
-                Tap(kit, "ntap1", tail), make(b, fingers, half), make(a, fingers, half), dummy(),
-                Tap(kit, "ntap1", tail)]
+    # A tie at each end, in the centre and between A and B on each side keeps every P+ area within
+    # LU.a's 20 um of a tie when a half needs three fingers, and the row symmetric about its centre.
+    pair_row = [Tap(kit, "ntap1", tail), dummy(), make(a, fingers, half), Tap(kit, "ntap1", tail),
+                make(b, fingers, half), Tap(kit, "ntap1", tail), make(b, fingers, half),
+                Tap(kit, "ntap1", tail), make(a, fingers, half), dummy(), Tap(kit, "ntap1", tail)]
 
     cascodes = [device for device in mos if device["nodes"][1] == "VCAS"]
     cascode_row = [Tap(kit, "ptap1", "VSS")] + [make(device) for device in cascodes] + [Tap(kit, "ptap1", "VSS")]

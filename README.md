@@ -41,28 +41,28 @@ The figures below come from `signoff run signoff/vref.toml` and `signoff run sig
 
 | row | limit | typical | worst, where | status |
 |---|---|---|---|---|
-| box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 7.88 ppm/C, code 8 | 7.88 ppm/C, tt (6.34 slow, 7.01 fast) | met |
-| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 8.76 ppm/C, sample 6; codes 2 to 12, and sample 15 at end code 15 (7.0 ppm/C) | met |
-| VREF before trim, code 8, 27 C (vref_untrimmed) | 1.176 to 1.224 V | 1.2024 V | 1.1980 to 1.2097 V over process and supply | met |
+| box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 7.52 ppm/C, code 7 | 7.54 ppm/C, slow, code 4 | met |
+| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 8.73 ppm/C, sample 24; codes 1 to 13, no end code | met |
+| VREF before trim, code 8, 27 C (vref_untrimmed) | 1.176 to 1.224 V | 1.2059 V | 1.2015 to 1.2132 V over process and supply | met |
 | noise 0.1 to 10 Hz, low-power (noise_lp) | at most 25 uVrms | 11.6 uVrms | 17.0 uVrms, fast | met |
 | noise stretch, low-power and fast | at most 15 uVrms | 11.6 and 10.2 uVrms | 17.0 and 15.4 uVrms, fast | missed (stretch) |
 | supply current, low-power (iq_lp) | at most 6 uA | 3.89 uA | | met |
 | supply current, fast (iq_fast) | at most 30 uA | 13.5 uA | | met |
-| rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 91.4 and 92.0 dB | 89.3 and 89.5 dB, slow | met |
-| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 30.8 us | 39.5 us, slow | met |
-| start-up to 0.5%, fast (startup_fast) | at most 40 us | 29.1 us | 37.9 us, slow | met |
-| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 83.3 and 80.2 deg | 73.8 and 72.8 deg, slow | met |
-| settled error through ramp, fast, low-power, fast (function_tt, function) | at most 2% | 0.20% | 0.55%, slow | met |
+| rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 91.2 and 91.9 dB | 89.2 and 89.5 dB, slow | met |
+| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 31.0 us | 39.8 us, slow | met |
+| start-up to 0.5%, fast (startup_fast) | at most 40 us | 28.7 us | 37.9 us, slow | met |
+| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 83.1 and 80.3 deg | 73.7 and 72.8 deg, slow | met |
+| settled error through ramp, fast, low-power, fast (function_tt, function) | at most 2% | 0.49% | 0.78%, slow | met |
 | model against transistors (model) | at most 1.5 mV | | | not built |
-| start-up with +3 mV and -3 mV on the mirror, 10 ms ramp, dip (our own rows) | at most 400 us | 31.9, 30.9, 0 and 6.6 us | 39.7, 39.5, 0 and 11.5 us, slow | met |
-| mode step (mode_step, our own) | at most 12 mV | 7.3 mV | 9.1 mV, fast | met |
-| supply step 2.7 to 3.6 V and back, 1 us edges (line_dip, line_recover, our own) | at most 24 mV, 20 us | 18.2 mV, 4.3 us | 23.4 mV, 10.4 us, slow | met |
+| start-up with +3 mV and -3 mV on the mirror, 10 ms ramp, dip (our own rows) | at most 400 us | 31.4, 31.0, 0 and 6.5 us | 39.9, 39.6, 0 and 11.9 us, slow | met |
+| mode step (mode_step, our own) | at most 12 mV | 7.4 mV | 9.2 mV, fast | met |
+| supply step 2.7 to 3.6 V and back, 1 us edges (line_dip, line_recover, our own) | at most 24 mV, 20 us | 18.7 mV, 4.3 us | 23.6 mV, 10.4 us, slow | met |
 
-The drawn core alone (`signoff/vref_core.toml`, kind analog) has no DRC error in the kit's KLayout deck, matches its netlist in LVS, and takes 27,171 um² (185 by 147 um). Its own rows, on the extracted core:
+The drawn core alone (`signoff/vref_core.toml`, kind analog) has no DRC error in the kit's KLayout deck, matches its netlist in LVS, and takes 26,246 um² (185 by 142 um). Its own rows, on the extracted core:
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
-| box coefficient of the pair's balance after trim (core_tc) | at most 60 ppm/C | 7.59 ppm/C, code 8 | 6.33 ppm/C, code 5 | 7.46 ppm/C, code 9 |
+| box coefficient of the pair's balance after trim (core_tc) | at most 60 ppm/C | 7.26 ppm/C, code 7 | 7.94 ppm/C, code 4 | 6.39 ppm/C, code 8 |
 | LU.b and wide-metal spacing violations (layout_rules, our own) | 0 | 0 | | |
 
 ![VREF against temperature at five codes](doc/img/vref_temperature.png)

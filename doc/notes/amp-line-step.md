@@ -36,7 +36,7 @@ Each column is the peak deviation from the value settled before the fall. Most o
 - The amplifier's mode ramps got 1.2 pF instead of 0.8 pF. The hold caps had taken the mode step at the fast corner from 11.5 to 12.1 mV, past its own row of 12 mV; the slower ramps bring it under 9 mV (the note on the mode step).
 - The transient benches (line, startup, function, iq) run at vntol 10 uV: at the default 1 uV several of the circuits tried here stopped a transient with a time step too small in one npn unit of the extracted array, each in a different case and corner.
 
-The cap on PG trades the slow corner's dip against its fast-mode start-up: 20 by 10 um (0.45 pF at slow) gave 26.5 mV and 33.6 us, 30 by 10 um (0.65 pF at slow) gives 23.4 mV and 37.9 us (line and startup benches at the slow corner, extracted core), against 24 mV and 40 us. Both rows pass there with little to spare, and the slow corner is where both are worst.
+The cap on PG trades the slow corner's dip against its fast-mode start-up: 20 by 10 um (0.45 pF at slow) gave 26.5 mV and 33.6 us, 30 by 10 um (0.65 pF at slow) gave 23.4 mV and 38.2 us (line and startup benches at the slow corner, extracted core), against 24 mV and 40 us; with the core as it stands, 23.6 mV and 37.9 us. Both rows pass there with little to spare, and the slow corner is where both are worst.
 
 ## Tried and not kept
 
@@ -74,12 +74,12 @@ Every row includes the cap across xrs. None of these MIM caps is in the circuit 
 
 ## Figures
 
-The line bench on the circuit as it stands (`signoff sim signoff/vref.toml line`, extracted core with XR2P of 72.0 um) gives:
+The line bench on the circuit as it stands (`signoff sim signoff/vref.toml line`, extracted core with XR2P of 72.0 um and trim units of 10.8 um) gives:
 
 | corner | dip_mv | worst case | recover_us |
 |---|---|---|---|
-| tt | 18.2 | fast mode, 10 pF, rise | 4.3 |
-| slow | 23.4 | low-power, 1 fF, fall | 10.4 |
-| fast | 18.1 | fast mode, 10 pF, rise | 3.5 |
+| tt | 18.7 | fast mode, 10 pF, rise | 4.3 |
+| slow | 23.6 | low-power, 1 fF, fall | 10.4 |
+| fast | 18.5 | fast mode, 10 pF, rise | 3.5 |
 
-Both rows, `line_dip` (24 mV) and `line_recover` (20 us), are met at every corner, the dip at the slow corner by 0.6 mV. Before the hold caps the same bench gave 76.6, 90.4 and 71.3 mV, and the landed 8-unit circuit 447 mV at slow with 1 fF.
+Both rows, `line_dip` (24 mV) and `line_recover` (20 us), are met at every corner, the dip at the slow corner by 0.4 mV. Before the hold caps the same bench gave 76.6, 90.4 and 71.3 mV, and the landed 8-unit circuit 447 mV at slow with 1 fF.
