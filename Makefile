@@ -1,12 +1,12 @@
 # geode-vref: the reference at typical by default, one bench with make bench, everything with make test.
 PYTHON ?= python3
-BENCHES := dc trim noise iq psrr startup loop function line core
+BENCHES := dc trim noise iq psrr startup loop function line core model
 BENCH ?= dc
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all figures bench op test pytest rebuild signoff pending plots clean layout extracted layout-png
+.PHONY: all figures bench op test pytest rebuild signoff pending plots clean layout extracted layout-png model noise-record
 .DEFAULT_GOAL := all
 
 include mk/flicker.mk
@@ -48,7 +48,7 @@ signoff: rebuild layout extracted
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: rebuild
+test: rebuild model
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
@@ -57,6 +57,18 @@ test: rebuild
 
 clean:
 	rm -rf build
+
+# BEHAVIOURAL MODEL
+# The model bench compiles its own copy; this one is for simulations of the chip around the IP.
+model: build/model/vref.osdi
+
+build/model/vref.osdi: model/vref.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# Records too long for CI come from the model, fitted at typical to the extracted core.
+noise-record: extracted
+	$(PYTHON) tools/noise_record.py
 
 # DATASHEET CURVES
 plots:

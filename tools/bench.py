@@ -64,7 +64,42 @@ def with_core(folder, core):
     return path
 
 
+def command(bench, corner_name="tt", temp=None, vdd=None, folder=None, passives=None, core=None):
+    """Runs a command bench, such as bench/model.py, with the settings that signoff gives it."""
+    script = ROOT / "bench" / f"{bench}.py"
+    label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, passives) if part is not None)
+    label += "-extracted" if core else ""
+    folder = Path(folder or ROOT / "build" / "bench" / label)
+    folder.mkdir(parents=True, exist_ok=True)
+    supply = corner(corner_name)["vdd"] if vdd is None else vdd
+    (folder / "header.spice").write_text("\n".join([f"* {label}", *header(corner(corner_name), temp, passives),
+                                                     f".param vdd={supply}"]) + "\n")
+    if core and not Path(core).is_file():
+        raise BenchError(f"no core netlist {core}")
+    cells = [Path(core).resolve() if core else ROOT / "circuit" / "vref_core.spice"]
+    cells += [ROOT / "circuit" / f"{cell}.spice" for cell in ("vref_amp", "vref_bias", "vref_startup")]
+    (folder / "cells.spice").write_text("".join(f".include {cell}\n" for cell in cells))
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD=str(supply), SIGNOFF_CORNER=corner_name)
+    result = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=3600)
+    (folder / "command.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise BenchError(f"{bench} at {label} failed: {result.stderr.strip()[-500:]}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        if match := FIGURE.match(line):
+            figures[match[1]] = float(match[2])
+    if not figures:
+        raise BenchError(f"{bench} at {label} printed no figure")
+    return figures
+
+
 def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, deck=None, passives=None, core=None):
+    if deck is None and (ROOT / "bench" / f"{bench}.py").is_file():
+        if mode:
+            raise BenchError(f"{bench} runs both modes itself")
+        return command(bench, corner_name, temp, vdd, folder, passives, core)
     deck = Path(deck or ROOT / "bench" / f"{bench}.sp")
     if not deck.exists():
         raise BenchError(f"no bench deck {deck}")
