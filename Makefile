@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all figures bench op test pytest rebuild signoff pending plots clean layout extracted layout-png
+.PHONY: all figures bench op test pytest rebuild signoff pending plots clean layout extracted layout-png datasheet noise-record
 .DEFAULT_GOAL := all
 
 include mk/flicker.mk
@@ -58,9 +58,29 @@ test: rebuild
 clean:
 	rm -rf build
 
+# DATASHEET
+# The sign-off reports are made only where missing, since a whole run takes many minutes.
+SIGNOFF_REPORTS := $(patsubst signoff/%.toml,build/signoff/%/report.json,$(CONFIGS))
+
+# TRIM_LOG= names another trim log at tt than the last run's, such as one from signoff sim.
+datasheet: $(SIGNOFF_REPORTS) noise-record plots doc/img/vref_core_layout.png
+	$(PYTHON) tools/datasheet.py $(if $(TRIM_LOG),--trim-log $(TRIM_LOG))
+
+build/signoff/%/report.json:
+	$(MAKE) --no-print-directory rebuild layout extracted
+	signoff run signoff/$*.toml
+
+noise-record:
+	$(PYTHON) tools/noise_record.py
+
 # DATASHEET CURVES
-plots:
-	$(PYTHON) tools/plots.py
+PLOT_IMAGES := $(patsubst %,doc/img/%.png,vref_temperature noise_density psrr startup mode_step line_step)
+
+plots: $(PLOT_IMAGES)
+
+$(PLOT_IMAGES): tools/plots.py tools/bench.py $(wildcard bench/plot/*.sp) bench/pins.spice bench/guess.spice \
+		$(wildcard circuit/*.spice) $(EXTRACTED)
+	$(PYTHON) tools/plots.py $(basename $(notdir $@))
 
 # DRAWN CORE
 PYTHON_EXE ?= /opt/eda/bin/python3

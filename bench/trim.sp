@@ -77,6 +77,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
   * The mean counts each temperature once, 27 C being the first point of both sweeps.
   let box = (high - low)/((mean(vout)*length(vout) + $cold_sum - vref27)/(length(vout) + $cold_count - 1))/125*1e6
+  echo "code $code: vref27 $&vref27 V, box $&box ppm/C"
   if $code = 0
     set vref_low = "$&vref27"
   end

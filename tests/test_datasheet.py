@@ -1,0 +1,169 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from tools import datasheet
+from tools.datasheet import DatasheetError
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+TYPICAL = {"name": "tt", "vdd": 3.3, "temp": 27}
+
+
+def reversed_copy(tmp_path, name):
+    header, *rows = (CASES / name).read_text().splitlines()
+    path = tmp_path / name
+    path.write_text("\n".join([header, *reversed(rows)]) + "\n")
+    return path
+
+
+def summaries(path):
+    return {row: datasheet.summarize(entries, TYPICAL) for row, entries in datasheet.read_values(path).items()}
+
+
+# TABLE READER
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_least_typical_greatest(tmp_path, order):
+    path = CASES / "values.csv" if order == "as written" else reversed_copy(tmp_path, "values.csv")
+    rows = summaries(path)
+
+    gain = rows["gain"]
+    assert (gain.least.value, gain.least.where) == (3.0, "slow")
+    assert (gain.greatest.value, gain.greatest.where) == (9.0, "fast")
+    assert gain.typical == 5.0 and not gain.typical_is_mean
+
+    # typical is the tt corner at its own supply, not the first tt value
+    level = rows["level"]
+    assert level.typical == 1.2
+    assert (level.least.value, level.greatest.value) == (1.18, 1.23)
+
+    # samples alone have no corner value, so typical is their mean and a negative value is least
+    offset = rows["offset"]
+    assert (offset.least.value, offset.least.where) == (-1.0, "tt sample 2")
+    assert (offset.greatest.value, offset.greatest.where) == (5.0, "tt sample 3")
+    assert offset.typical == pytest.approx(2.0) and offset.typical_is_mean
+
+
+def test_place_reads_supply_and_samples():
+    assert datasheet.place("slow temp=27 vdd=2.7") == ("slow", None, {"temp": 27.0, "vdd": 2.7})
+    assert datasheet.place("tt sample 24") == ("tt", 24, {})
+    assert datasheet.shown_place("slow temp=27 vdd=2.7") == "slow, 27 C, 2.7 V"
+
+
+# MISSING OR GARBLED TABLES
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="no sign-off table"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    ("row,where,value,unit\ngain,tt,5.0,dB\n", "header"),
+    ("row,where,value,unit,netlist\n", "holds no row"),
+    ("row,where,value,unit,netlist\ngain,tt,,dB,schematic\n", "garbled"),
+    ("row,where,value,unit,netlist\ngain,tt,5.0,dB\n", "garbled"),
+    ("row,where,value,unit,netlist\ngain,tt,five,dB,schematic\n", "not a number"),
+    ("row,where,value,unit,netlist\ngain,tt,nan,dB,schematic\n", "is nan"),
+    ("row,where,value,unit,netlist\ngain,tt,5,dB,schematic\ngain,tt,6,dB,schematic\n", "twice"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(path)
+
+
+def test_no_typical_value_fails():
+    entries = [datasheet.Value("slow", 1.0, "V", "schematic"), datasheet.Value("fast", 2.0, "V", "schematic")]
+    with pytest.raises(DatasheetError, match="no value at the typical corner"):
+        datasheet.summarize(entries, TYPICAL)
+
+
+# TRIM LOG
+def test_trim_log_gives_every_code():
+    codes, figures = datasheet.read_trim(CASES / "trim_tt.log")
+    assert sorted(codes) == list(range(16))
+    assert codes[5] == (pytest.approx(1.195), pytest.approx(25.0))
+    assert codes[7][1] == min(box for _, box in codes.values())
+    assert figures["code"] == 7 and figures["tc_ppm"] == 5
+
+
+def test_missing_trim_log_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no trim log"):
+        datasheet.read_trim(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("code 9: vref27 1.20700 V, box 25.0000 ppm/C\n", ""), "lacks the trim lines of codes 9"),
+    (lambda text: text.replace("vref27 1.20700", "vref27 1.2o7"), "garbled trim line"),
+    (lambda text: text.replace("box 25.0000 ppm/C", "box nan ppm/C", 1), "impossible"),
+    (lambda text: text.replace("code 9:", "code 8:"), "twice"),
+    (lambda text: text.replace("tc_ppm = 5\n", ""), "prints no tc_ppm"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("code ")), "lacks"),
+])
+def test_garbled_trim_log_fails(tmp_path, edit, message):
+    text = (CASES / "trim_tt.log").read_text()
+    changed = edit(text)
+    assert changed != text
+    path = tmp_path / "run.log"
+    path.write_text(changed)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_trim(path)
+
+
+# AREA ESTIMATE
+def test_area_of_hand_worked_netlist():
+    area = datasheet.device_area((CASES / "tiny.spice").read_text())["tiny"]
+    assert area["mos"] == pytest.approx(2 + 8)
+    assert area["mim"] == pytest.approx(50)
+    assert area["resistor"] == pytest.approx(40 + 10)
+    assert area["npn"] == pytest.approx(47.637)
+    assert sum(area.values()) == pytest.approx(157.637)
+
+
+def test_area_takes_parameters_from_outside():
+    text = ".subckt one A VSS\nXM A A VSS VSS sg13_hv_nmos w=w_pair l='l_pair/4'\n.ends one\n"
+    area = datasheet.device_area(text, {"w_pair": 60e-6, "l_pair": 4e-6})["one"]
+    assert area["mos"] == pytest.approx(60)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XD A VSS dantenna w=1u l=1u", "whose area is unknown"),
+    ("XM A A VSS VSS sg13_hv_nmos w=1u", "no w or l"),
+    ("XM A A VSS VSS sg13_hv_nmos w=1u l=lx", "unknown parameter"),
+    ("M1 A A VSS VSS nmos w=1u l=1u", "not a kit subcircuit"),
+])
+def test_unknown_device_fails(line, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.device_area(f".subckt one A VSS\n{line}\n.ends one\n")
+
+
+# MODEL NOISE RECORD
+RECORD = {"seed": 1, "length_s": 100.0, "band_hz": [0.1, 10], "source": "model",
+          "modes": {"lp": {"pp_uv": 60.1, "rms_uv": 10.2}, "fast": {"pp_uv": 50.0, "rms_uv": 8.5}}}
+
+
+def test_noise_record_reads_both_modes(tmp_path):
+    path = tmp_path / "noise_record.json"
+    path.write_text(json.dumps(RECORD))
+    record = datasheet.read_noise_record(path)
+    assert record["modes"] == {"lp": (60.1, 10.2), "fast": (50.0, 8.5)}
+    assert record["source"] == "model"
+
+
+def test_missing_noise_record_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no noise record"):
+        datasheet.read_noise_record(tmp_path / "noise_record.json")
+
+
+@pytest.mark.parametrize("text", [
+    "{",
+    json.dumps({key: value for key, value in RECORD.items() if key != "modes"}),
+    json.dumps(dict(RECORD, modes={"lp": RECORD["modes"]["lp"]})),
+    json.dumps(dict(RECORD, modes={"lp": {"pp_uv": 0, "rms_uv": 10.2}, "fast": RECORD["modes"]["fast"]})),
+])
+def test_garbled_noise_record_fails(tmp_path, text):
+    path = tmp_path / "noise_record.json"
+    path.write_text(text)
+    with pytest.raises(DatasheetError):
+        datasheet.read_noise_record(path)

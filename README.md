@@ -88,6 +88,7 @@ While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs on
 | `make layout` | draws the core into `build/layout/vref_core.gds` |
 | `make extracted` | extracts the drawn core with Magic (`signoff extract`) and writes the netlist that every bench simulates, `build/layout/vref_core.extracted.spice`, with the schematic's `selft=0` on each npn13G2 |
 | `make layout-png` | writes the picture of the drawn core, `doc/img/vref_core_layout.png` |
+| `make datasheet` | writes `doc/datasheet.md` from the last sign-off run's tables in `build/signoff/` (running `signoff run` first where they are missing), with the trim table, the area and the curves that `make plots` draws on the extracted core |
 | `python3 layout/rules.py build/layout/vref_core.gds` | measures LU.b (every N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules, which the kit's KLayout deck does not hold, and prints each violation and their count |
 
 The flicker fit and the sizing are Python (numpy, scipy, pytest), in `flicker/`. The benches are plain ngspice decks in `bench/`, and `tools/bench.py` runs one of them at one corner outside sign-off.
