@@ -120,7 +120,7 @@ def main(argv=None):
         folder = OUT / "tt"
         figures = run("model", "tt", folder=folder, core=options.core)
         params = model_params(folder)
-        result = {"seed": options.seed, "length_s": options.length, "rate_hz": RATE_HZ, "window_s": WINDOW_S,
+        result = {"length_s": options.length, "rate_hz": RATE_HZ, "window_s": WINDOW_S,
                   "band_hz": list(BAND_HZ), "source": "model", "corner": "tt", "code": int(figures["code"]),
                   "model_run": str(folder.relative_to(ROOT)), "modes": {}}
         for offset, mode in enumerate(MODES):
@@ -130,7 +130,7 @@ def main(argv=None):
             filtered = band_limited(output - output.mean(), RATE_HZ)
             settled = filtered[int(SETTLE_S * RATE_HZ):]
             expected = fit.band_rms(params[f"white_{mode}"], params[f"flicker_{mode}"], params[f"flicker_exp_{mode}"])
-            result["modes"][mode] = {"pp_uv": peak_to_peak(filtered, RATE_HZ) * 1e6,
+            result["modes"][mode] = {"seed": options.seed + offset, "pp_uv": peak_to_peak(filtered, RATE_HZ) * 1e6,
                                      "rms_uv": float(np.std(settled)) * 1e6, "spectrum_rms_uv": expected * 1e6}
     except (BenchError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -139,7 +139,7 @@ def main(argv=None):
     (OUT / "noise_record.json").write_text(json.dumps(result, indent=1) + "\n")
     for mode, values in result["modes"].items():
         print(f"{mode}: {values['pp_uv']:.1f} uV peak-to-peak, {values['rms_uv']:.2f} uVrms over "
-              f"{options.length:g} s (seed {options.seed + list(MODES).index(mode)}, model at tt)")
+              f"{options.length:g} s (seed {values['seed']}, model at tt)")
     return 0
 
 
