@@ -52,6 +52,7 @@ test: rebuild model
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory -j4 datasheet || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -140,6 +140,7 @@ def test_unknown_device_fails(line, message):
 
 # MODEL NOISE RECORD
 RECORD = {"length_s": 100.0, "band_hz": [0.1, 10], "source": "model", "corner": "tt", "code": 7,
+          "model_run": "build/signoff/vref/spec/model/tt",
           "modes": {"lp": {"seed": 1, "pp_uv": 60.1, "rms_uv": 10.2}, "fast": {"seed": 2, "pp_uv": 50.0, "rms_uv": 8.5}}}
 
 

@@ -521,11 +521,13 @@ def read_noise_record(path):
             modes[mode] = (float(entry["pp_uv"]), float(entry["rms_uv"]), int(entry["seed"]))
         length, band = float(record["length_s"]), [float(edge) for edge in record["band_hz"]]
         origin, corner, code = str(record["source"]), str(record["corner"]), int(record["code"])
+        fitted = str(record["model_run"])
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise DatasheetError(f"{relative(path)} is garbled: {error!r}") from None
     if len(band) != 2 or not all(value > 0 and math.isfinite(value) for pair in modes.values() for value in pair[:2]):
         raise DatasheetError(f"{relative(path)} holds an impossible band or noise figure")
-    return {"modes": modes, "length_s": length, "band_hz": band, "source": origin, "corner": corner, "code": code}
+    return {"modes": modes, "length_s": length, "band_hz": band, "source": origin, "corner": corner, "code": code,
+            "model_run": fitted}
 
 
 # MODEL PARAMETERS
@@ -729,9 +731,10 @@ def model(noise_record, values, corners):
                 + [f"{errors[corner]:.3f}" if corner in errors else "not measured" for corner in names])
     text += table(head, rows) + [""]
     low, high = noise["band_hz"]
-    text += [f"Records too long for CI come from the model. `make noise-record` fits the model at {noise['corner']} "
-             f"to the extracted core, feeds it a seeded record of {noise['length_s']:g} s whose density is the "
-             "fitted white and flicker noise, and reads VREF through a first-order high-pass at "
+    text += [f"Records too long for CI come from the model. `make noise-record` takes the model fitted at "
+             f"{noise['corner']} to the extracted core (`{noise['model_run']}`, code {noise['code']}), feeds it a "
+             f"seeded record of {noise['length_s']:g} s whose density is the fitted white and flicker noise, and "
+             "reads VREF through a first-order high-pass at "
              f"{low:g} Hz and a fourth-order low-pass at {high:g} Hz. Peak to peak is the largest over 10 s "
              "windows after 10 s of settling. These are model figures, from one record each.", ""]
     text += table(["mode", "peak to peak (uV)", "rms (uV)", "seed", "length (s)", "source"],

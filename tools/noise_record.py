@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
 
 OUT = ROOT / "build" / "model"
+SIGNOFF_RUN = ROOT / "build" / "signoff" / "vref" / "spec" / "model" / "tt"
 SEED = 1
 LENGTH_S = 300.0
 RATE_HZ = 100.0
@@ -69,7 +70,7 @@ def model_params(folder):
     return params
 
 
-def transient(folder, params, mode, record, rate_hz):
+def transient(folder, osdi, params, mode, record, rate_hz):
     """Runs the compiled model with the record in series with its output, through the 10 pF load."""
     times = np.arange(len(record)) / rate_hz
     points = "\n".join(f"+ {time:.6g} {value:.6e}" for time, value in zip(times, record))
@@ -98,7 +99,7 @@ wrdata record.txt v(vref)
     run_folder.mkdir(parents=True, exist_ok=True)
     spiceinit(run_folder)
     with open(run_folder / ".spiceinit", "a") as handle:
-        handle.write(f"osdi '{folder / 'vref.osdi'}'\n")
+        handle.write(f"osdi '{osdi}'\n")
     (run_folder / "record.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "record.sp"], cwd=run_folder, capture_output=True, text=True,
                             env=dict(os.environ, SPICE_USERINIT_DIR=str(run_folder)), timeout=1800)
@@ -115,18 +116,29 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--length", type=float, default=LENGTH_S, help="record length in seconds")
     parser.add_argument("--core", default=str(ROOT / "build" / "layout" / "vref_core.extracted.spice"))
+    parser.add_argument("--model-run", type=Path, default=SIGNOFF_RUN,
+                        help="folder of a model bench run at tt; when it holds no model.json, the bench is run afresh")
     options = parser.parse_args(argv)
     try:
-        folder = OUT / "tt"
-        figures = run("model", "tt", folder=folder, core=options.core)
+        # The last sign-off run's fit is used where there is one, so that the datasheet's parameters and
+        # its records come from the same run.
+        folder = options.model_run.resolve()
+        if not (folder / "model.json").is_file():
+            folder = OUT / "tt"
+            run("model", "tt", folder=folder, core=options.core)
         params = model_params(folder)
+        code = int(json.loads((folder / "model.json").read_text())["code"])
+        osdi = folder / "vref.osdi"
+        if not osdi.is_file():
+            raise BenchError(f"{osdi} is missing, so the model bench did not finish")
         result = {"length_s": options.length, "rate_hz": RATE_HZ, "window_s": WINDOW_S,
-                  "band_hz": list(BAND_HZ), "source": "model", "corner": "tt", "code": int(figures["code"]),
-                  "model_run": str(folder.relative_to(ROOT)), "modes": {}}
+                  "band_hz": list(BAND_HZ), "source": "model", "corner": "tt", "code": code,
+                  "model_run": str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder),
+                  "modes": {}}
         for offset, mode in enumerate(MODES):
             record = shaped_noise(params[f"white_{mode}"], params[f"flicker_{mode}"], params[f"flicker_exp_{mode}"],
                                   options.length, RATE_HZ, options.seed + offset)
-            output = transient(folder, params, mode, record, RATE_HZ)
+            output = transient(OUT, osdi, params, mode, record, RATE_HZ)
             filtered = band_limited(output - output.mean(), RATE_HZ)
             settled = filtered[int(SETTLE_S * RATE_HZ):]
             expected = fit.band_rms(params[f"white_{mode}"], params[f"flicker_{mode}"], params[f"flicker_exp_{mode}"])

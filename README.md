@@ -31,6 +31,8 @@ geode-vref is a 1.200 V microwatt bandgap voltage reference, hard IP for the alw
 
 The circuit is four hand-written SPICE subcircuits in `circuit/`, joined by `circuit/vref.spice`: `vref_core` (npn array, core resistors with the trim switches, cascodes, input pair, divider, start-up sense unit), `vref_amp`, `vref_bias` and `vref_startup`. The sizes of the input pair and the mirror are in `circuit/amp_sizes.spice`, which `make size MODE=lp` writes from the flicker fit. The IP holds no logic. LP and TRIM[3:0] are static CMOS inputs, so no logic bench, flow or logic fault applies.
 
+`model/vref.va` is a Verilog-A model of the whole reference for simulations of the chip around it, compiled by OpenVAF. It gives VREF from Q1's VBE with its curvature term, the PTAT term VT·ln 8 scaled by 2·R2(code)/R1, the divider and the offset that the amplifier leaves, with one pole, an output resistance and white and flicker noise in each mode. Its parameters come from runs of the blocks at each corner (`bench/model.py`), and the datasheet lists them.
+
 `vref_core` is drawn. `make layout` runs `layout/vref_core.py`, a gdstk script that places the kit's npn13G2 cell and the kit's KLayout PCells (made one at a time by `layout/devices.py`) and wires the cell, taking every size from the netlist. The 144 npn units form a 3×3 common centroid of 16-unit sites with Q1 on the centre site and a ring of dummy units. R1, R2 and the trim units are one interleaved rppd array, RC1 and RC2 are interleaved rhigh strips, the divider is one rhigh array and the input pair is an ABBA row, each with dummies. Every bench of the whole reference simulates the extracted core, and the blocks that are not drawn are simulated as schematics with estimated wire loads.
 
 ![Drawn core](doc/img/vref_core_layout.png)
@@ -88,6 +90,8 @@ While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs on
 | `make layout` | draws the core into `build/layout/vref_core.gds` |
 | `make extracted` | extracts the drawn core with Magic (`signoff extract`) and writes the netlist that every bench simulates, `build/layout/vref_core.extracted.spice`, with the schematic's `selft=0` on each npn13G2 |
 | `make layout-png` | writes the picture of the drawn core, `doc/img/vref_core_layout.png` |
+| `make model` | compiles the Verilog-A model into `build/model/vref.osdi` for ngspice (`pre_osdi`) |
+| `make noise-record` | writes 0.1 to 10 Hz noise records of the model in both modes (300 s, seeds 1 and 2) and their peak-to-peak figures to `build/model/noise_record.json`, from the last sign-off run's fit at typical or, without one, from a fresh run of the model bench |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off run's tables in `build/signoff/` (running `signoff run` first where they are missing), with the trim table, the area and the curves that `make plots` draws on the extracted core |
 | `python3 layout/rules.py build/layout/vref_core.gds` | measures LU.b (every N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules, which the kit's KLayout deck does not hold, and prints each violation and their count |
 
