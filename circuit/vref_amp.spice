@@ -68,8 +68,14 @@ XST FT LPD VDD VDD sg13_hv_pmos w=8u l=0.5u   ; wide, so its drop at 2.4 uA is a
 * MIRROR
 * Fast mode adds four more units on each side, so the current density and OUTB stay put, and the
 * mirror's flicker noise in fast mode is that of the same area per unit.
-XMNA OUTA OUTA VSS VSS sg13_hv_nmos w=w_mirror l=l_mirror   ; area from the flicker fit
-XMNB OUTB OUTA VSS VSS sg13_hv_nmos w=w_mirror l=l_mirror
+* Every unit has rhigh source degeneration (one 135 kOhm strip per always-on unit, four in parallel
+* per group of fast units), which divides the mirror's flicker current by 1 + gm*R, about 2.1. The
+* tail follows VT*ln(8) over the bias's rhigh, so gm*R stays at 1.12 to 1.27 over the corners and
+* the drop at 32 to 54 mV. XMN2 stays undegenerated to keep the second pole.
+XMNA OUTA OUTA DA VSS sg13_hv_nmos w=w_mirror l=l_mirror   ; area from the flicker fit
+XMNB OUTB OUTA DB VSS sg13_hv_nmos w=w_mirror l=l_mirror
+XRDA DA VSS VSS rhigh w=0.5u l=41.5u
+XRDB DB VSS VSS rhigh w=0.5u l=41.5u
 XMNAF1 OUTA OUTA FA VSS sg13_hv_nmos w=w_mirror l=l_mirror
 XMNAF2 OUTA OUTA FA VSS sg13_hv_nmos w=w_mirror l=l_mirror
 XMNAF3 OUTA OUTA FA VSS sg13_hv_nmos w=w_mirror l=l_mirror
@@ -78,8 +84,18 @@ XMNBF1 OUTB OUTA FB VSS sg13_hv_nmos w=w_mirror l=l_mirror
 XMNBF2 OUTB OUTA FB VSS sg13_hv_nmos w=w_mirror l=l_mirror
 XMNBF3 OUTB OUTA FB VSS sg13_hv_nmos w=w_mirror l=l_mirror
 XMNBF4 OUTB OUTA FB VSS sg13_hv_nmos w=w_mirror l=l_mirror
-XSA FA LPB VSS VSS sg13_hv_nmos w=4u l=0.5u
-XSB FB LPB VSS VSS sg13_hv_nmos w=4u l=0.5u
+XRFA1 FA FAS VSS rhigh w=0.5u l=41.5u
+XRFA2 FA FAS VSS rhigh w=0.5u l=41.5u
+XRFA3 FA FAS VSS rhigh w=0.5u l=41.5u
+XRFA4 FA FAS VSS rhigh w=0.5u l=41.5u
+XRFB1 FB FBS VSS rhigh w=0.5u l=41.5u
+XRFB2 FB FBS VSS rhigh w=0.5u l=41.5u
+XRFB3 FB FBS VSS rhigh w=0.5u l=41.5u
+XRFB4 FB FBS VSS rhigh w=0.5u l=41.5u
+* The degeneration made the change to fast mode, and the fast-mode start-up at the slow corner,
+* sensitive to how fast these switches turn on. 4 um gave a 12.5 mV mode step at the fast corner.
+XSA FAS LPB VSS VSS sg13_hv_nmos w=3u l=0.5u
+XSB FBS LPB VSS VSS sg13_hv_nmos w=3u l=0.5u
 
 * SECOND STAGE
 * The pull-up carries the divider current plus the nMOS's own minimum at the slow corner.
@@ -178,5 +194,7 @@ XRZ CZ OUTB VSS rppd w=1u l=400u   ; 103 kOhm
 * WIRE LOADS
 XWOA OUTA VSS cparasitic c=5f
 XWOB OUTB VSS cparasitic c=5f
+XWDA DA VSS cparasitic c=2f
+XWDB DB VSS cparasitic c=2f
 XWV VREF VSS cparasitic c=20f
 .ends vref_amp
