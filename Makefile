@@ -46,7 +46,7 @@ signoff: rebuild layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@if [ -s signoff/pending ]; then echo "signoff/pending:"; cat signoff/pending; else echo "signoff/pending: no open row"; fi
 
 test: rebuild model
 	@status=0; \

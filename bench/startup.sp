@@ -5,7 +5,7 @@
 
 .control
 * Cases 1 and 2 are the rows' 10 us ramps in low-power and fast mode. Cases 3 to 6 are low-power cases
-* that the start-up must also survive: an input offset of +3 and -3 mV, a 10 ms ramp, and a dip to 0.5 V
+* that the start-up must also survive: an input offset of either sign, a 10 ms ramp, and a dip to 0.5 V
 * for 50 us at 500 us.
 set cases = ( 1 2 3 4 5 6 )
 if $?bench_modes
@@ -30,10 +30,10 @@ foreach case $cases
     set stop = 200u
   end
   if $case = 3
-    set offset = 3m
+    set offset = 7m
   end
   if $case = 4
-    set offset = -3m
+    set offset = -7m
   end
   if $case = 5
     alterparam tramp = 10m
@@ -57,8 +57,8 @@ foreach case $cases
   * transients with a time step too small.
   option reltol=$tolerance vntol=1e-5 trtol=$truncation
   * The offset goes on the mirror's output device, because the extracted pair keeps no device name.
-  * The mirror's gm is 1.19 to 1.26 times the pair's over the corners, so 3 mV there is 3.6 to 3.8 mV
-  * at the input.
+  * The mirror's gm is 1.19 to 1.26 times the pair's over the corners, and its source degeneration
+  * (gm*R of 1.12 to 1.27) divides that by 2.12 to 2.27, so 7 mV there is 3.7 to 4.2 mV at the input.
   alter @n.xdut.xamp.xmnb.nsg13_hv_nmos[delvto] = $offset
   tran 0.2u $stop 0 $step uic
 
