@@ -5,14 +5,16 @@ Before the corners count as closed, each block's shortest bench is run once outs
 | bench, figure | slow, -40 C, 3.6 V | fast, 85 C, 2.7 V | slow, bcs passives | fast, wcs passives |
 |---|---|---|---|---|
 | core: box coefficient, code | 8.14 ppm/C, 4 | 6.13 ppm/C, 8 | 5.99 ppm/C, 8 | 8.27 ppm/C, 4 |
-| dc: VREF at code 8, start-up current | void: operating point at zero current | 1.2007 V, 27.3 nA | 1.2007 V, 11.5 nA | 1.2148 V, 28.9 nA |
-| loop: margin low-power, fast | not run (see below) | 89.9 and 90.8 deg | void: kicking operating point | 86.1 and 80.5 deg |
-| startup: fast mode from a 10 us ramp | 38.9 us | 23.5 us | 31.0 us | 19.4 us |
+| dc: VREF at code 8, start-up current | 1.2092 V, 15.6 nA | 1.2004 V, 27.3 nA | 1.2005 V, 11.5 nA | 1.2146 V, 28.9 nA |
+| loop: margin low-power, fast | void: operating point off the running reference | 84.4 and 90.6 deg | void: kicking operating point | 79.9 and 79.2 deg |
+| startup: fast mode from a 10 us ramp | 39.5 us | 18.6 us | 26.4 us | 19.8 us |
 
-These runs are of the circuit as it stands: the bias with its hold caps, the mode ramps of 1.2 pF, XR2P of 72.0 um and trim units of 10.8 um. Every figure that a run gave meets its row. The loop bench at slow process, -40 C and 3.6 V had not finished after 20 minutes on the core with 9.4 um trim units and was stopped, as on the core before it; `tools/bench.py` writes its log only at the end, so where it stalled is not known, and it was not run again. That crossing of the amplifier is not covered on the extracted core; the first landing's schematic run below covered it. Two crossings gave no figure, because the bench's operating point was not the running reference, which the bench voids:
+These runs are of the circuit as it stands: the bias with its hold caps, the mode ramps of 1.2 pF, XR2P of 72.0 um, trim units of 10.8 um and the mirror with rhigh source degeneration. Every figure that a run gave meets its row; the fast-mode start-up at slow process, -40 C and 3.6 V is within 0.5 us of its 40 us row. Two crossings of the loop bench gave no figure, because the bench's operating point was not the running reference, which the bench voids:
 
-- The dc bench at slow process, -40 C and 3.6 V found no operating point from its guess and fell back to ngspice's transient operating point, which ended at zero current (VREF within 5 mV of 0 V). The startup bench at the same crossing started the reference from a 10 us ramp to 1.2093 V, so the running point exists there; the guess does not reach it. The same crossing gave 1.2032 V and 15.6 nA on the core before XR2P grew, and was void on the two cores since.
-- The loop bench at slow process with bcs passives found an operating point with the start-up kicking in low-power mode, 3.6 uA of kick at VREF of 1.17 V; in fast mode it found the running reference (11.5 nA, 1.2007 V), as the dc bench and the startup bench did at the same crossing, and a transient from a 10 us ramp in a copy of the dc bench released the kicks (RUN at VDD, ENABLE at 0 V, VREF 1.195 V, on the core before XR2P grew). The loop bench's own guess (its emitter guesses are older than the other benches') lands on the kicking point; whether that point is stable in time was not shown. The loop bench on the two earlier cores gave the same kicking point in low-power mode at this crossing, and on the one with 9.4 um trim units in fast mode as well.
+- At slow process, -40 C and 3.6 V the loop bench's operating point fell back to ngspice's transient operating point and ended off the running reference: VREF of 1.139 V in low-power mode and 1.271 V with 4.5 uA of kick in fast mode. The dc bench (1.2092 V, 15.6 nA) and the startup bench (from a 10 us ramp) find the running reference at the same crossing. On the cores before this one the loop bench did not finish there within 20 minutes.
+- At slow process with bcs passives the loop bench found an operating point with the start-up kicking, 3.7 uA of kick at VREF of 1.15 V in low-power mode and 1.217 V in fast mode. The dc bench (1.2005 V, 11.5 nA) and the startup bench find the running reference there, and a transient from a 10 us ramp in a copy of the dc bench released the kicks (RUN at VDD, ENABLE at 0 V, VREF 1.195 V, on the core before XR2P grew). The loop bench's own guess names schematic nodes of the core, which the extracted core does not have, so it lands on the kicking point; whether that point is stable in time was not shown.
+
+The loop's margin at these two crossings is therefore not covered on the extracted core. The first landing's schematic runs below covered them, and the margins at the slow corner (67.7 and 69.3 deg, CI run) lie between the crossings that were covered.
 
 A second guess of SENSE (0.78 V below VDD, as the trim bench retries) was tried in copies of the dc and loop benches and did not reach the running point at either crossing, so it was not kept. The core's code follows the npn corner (hbt), not the MOS process or the supply, because the core bench feeds VCAS and the tail from the bench.
 
