@@ -262,18 +262,19 @@ def bench(folder, header, netlist, vdd):
                        f"white_{name}": outputs[name]["white"], f"flicker_{name}": outputs[name]["flicker"],
                        f"flicker_exp_{name}": outputs[name]["exponent"]})
 
+    # The compiled model must give its equations at every code. Two codes can then tie in box
+    # coefficient within the simulator's rounding, so the choice stays the equations'.
     curves = model_curves(runner, params, osdi)
+    for code, (temperature, level) in curves.items():
+        departure = np.abs(fit.vref(params, temperature + fit.CELSIUS, code) - level).max()
+        if departure > 1e-6:
+            raise BenchFailure(f"the compiled model departs from its own equations by {departure * 1e3:.3f} mV "
+                               f"at code {code}")
     model_boxes = {code: fit.box_ppm(level) for code, (_, level) in curves.items()}
-    if min(model_boxes, key=model_boxes.get) != chosen:
-        raise BenchFailure("the compiled model chooses another code than its equations")
     model_t, model_v = curves[chosen]
     whole_t, whole_v = whole(runner, chosen)
     if len(model_t) != len(whole_t) or np.abs(model_t - whole_t).max() > 0.01:
         raise BenchFailure("the model's and the transistors' temperatures differ")
-    equation = fit.vref(params, model_t + fit.CELSIUS, chosen)
-    if np.abs(equation - model_v).max() > 1e-6:
-        raise BenchFailure("the compiled model departs from its own equations by "
-                           f"{np.abs(equation - model_v).max() * 1e3:.3f} mV")
 
     error = np.abs(model_v - whole_v)
     record = {"params": params, "code": chosen, "temperature_c": model_t.tolist(), "model_v": model_v.tolist(),

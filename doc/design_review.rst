@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before design work against the specification and the locked limits (findings 1
 to 8), and again after the first landing, with short runs on the landed circuit (findings 9 to 16).
-The design work added one case of its own, start-up under amplifier offset (D1). Each is kept below
-with the run or test that covers it. Figures of findings 1 to 8 and D1 come from the schematic of the
-whole reference, and figures of findings 9 to 16 say whether they come from the schematic or the
-extracted core and name their run.
+The design work added two cases of its own, start-up under amplifier offset (D1) and the stretch
+noise at the fast corner (D2). Each is kept below with the run or test that covers it. Figures of
+findings 1 to 8 and D1 come from the schematic of the whole reference, and figures of findings 9 to
+16 and D2 say whether they come from the schematic or the extracted core and name their run.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,10 @@ extracted core and name their run.
      - serious
      - R2/R1 centred on the zero-TC point of the first typical sweep (VB of 1.040 V); the trim unit is
        0.53% of R2 and the divider is always present.
-     - trim bench, which reports ``tc_ppm``, the chosen ``code`` and ``end_code`` (``tc_trimmed``).
+     - trim bench, which reports ``tc_ppm``, the chosen ``code`` and ``end_code`` (``tc_trimmed``);
+       the model bench's fitted trim span (row ``model_trim_span`` of our own, 6 to 11% of the PTAT
+       term), with the planted fault ``core_trim_unit_length`` (bit 3's units at twice their
+       length), which that row catches.
    * - 3
      - A 200 kOhm divider draws more than the second-stage pull-up gives at the slow corner, so the
        nMOS cuts off and VREF settles near 0.81 V.
@@ -45,8 +48,9 @@ extracted core and name their run.
      - serious
      - The two cascodes share their source node S, and RC1 and RC2 run from S, so cascode and VCAS
        noise are common mode.
-     - noise bench (``noise_lp``); the contribution listing of ngspice's noise analysis is not
-       printed by the bench.
+     - noise bench (``noise_lp``). The bench prints no contribution listing; a copy of its deck that
+       integrates each device's spectrum put the cascodes under 0.02 uVrms at tt and fast (extracted
+       core, note on the stretch noise).
    * - 5
      - One Q1 and eight Q2 instances spread the PTAT term by 5.2% (one sigma) against a ±4% trim,
        and the worst of 30 samples exceeds 100 ppm/C with a probability near 83%.
@@ -61,7 +65,8 @@ extracted core and name their run.
      - Cc of 5 pF and a 103 kOhm nulling resistor, sized with the loop bench in both modes at every
        corner, then 8.4 pF after finding 11.
      - loop bench (``pm_lp``, ``pm_fast``) with a known-answer test of its Tian probe
-       (``tests/test_benches.py``); ``psrr_lp`` at slow.
+       (``tests/test_benches.py``); ``psrr_lp`` at slow; the planted fault ``amp_miller_cap_size``
+       (Cc typed a hundredth of its area), which ``pm_fast`` catches.
    * - 7
      - Switching only the current sources moves the second-stage gate by n·VT·ln 5, which steps VREF
        by 30 to 55 mV for up to 9 us.
@@ -97,8 +102,8 @@ extracted core and name their run.
        15, and one took end code 15 at 14.1 ppm/C. Centring the range (XR2P 72.0 um) left one
        sample at code 15, because the samples' flattest points spanned about 13.5 of the 16 codes.
        The trim unit then grew by 15% to 10.8 um (0.62% of R2): the 30 samples choose codes 1 to
-       13 with no end code, at 5.8 to 8.7 ppm/C (``signoff sim signoff/vref.toml trim --samples
-       30``, extracted core). Figures in the note on the zero-TC point and in the README.
+       13 with no end code, at 6.3 to 8.9 ppm/C (CI run of ``signoff run signoff/vref.toml``,
+       extracted core, with the mirror's degeneration of D2). Figures in the note on the zero-TC point and in the README.
      - ``tc_mismatch`` over 30 fixed-seed samples on the extracted core, whose trim bench prints
        ``code`` and ``end_code`` for each sample; the note on npn mismatch keeps the split.
    * - 10
@@ -117,7 +122,8 @@ extracted core and name their run.
      - Cc of 8.4 pF with Rz of 103 kOhm, sized with the loop bench in fast mode at the slow corner on
        estimated loads. The Q2 collector rows run at minimum width on Metal3 and the straps on
        Metal4, and the extraction gives 181 fF of wiring on C2 and 161 fF on VB. On the extracted
-       core the loop bench gives 73.7 and 72.8 deg at the slow corner (low-power, fast).
+       core the loop bench gives 67.7 and 69.3 deg at the slow corner (low-power, fast; CI run, with
+       the mirror's degeneration of D2, which took about 6 and 3.5 deg).
      - loop bench on the extracted core at every corner (``pm_lp``, ``pm_fast``).
    * - 12
      - The 16-unit core runs each npn at a quarter of the current density, so with the old R2 the
@@ -125,7 +131,7 @@ extracted core and name their run.
      - minor
      - R2 grows 18% (15 units of 104.8 um plus a centring strip, now 72.0 um), the trim unit
        grows with it (now 10.8 um, 0.62% of R2), and the divider stays. On the extracted core the
-       trim bench chooses codes 7, 4 and 8 at tt, slow and fast at 6.1 to 7.5 ppm/C.
+       trim bench chooses codes 7, 4 and 8 at tt, slow and fast at 6.6 to 8.0 ppm/C (CI run).
      - trim bench (``tc_trimmed``) and dc bench (``vref_untrimmed``) on the extracted core.
    * - 13
      - The core bench with SENSE open saturates the sense unit, moving the balance at code 8 from
@@ -142,9 +148,10 @@ extracted core and name their run.
      - IBT and IBO now feed one sink each, and PG, IBT and IBO run between VDD shields, which
        removes the collapse (76.6, 90.4 and 71.3 mV at tt, slow and fast). pMOS gate capacitance
        to VDD then holds PG, IBT and IBO through the step, and a 1.35 pF MIM cap across xrs holds
-       VCAS. The worst deviation is 18.7, 23.6 and 18.5 mV at tt, slow and fast, back within 0.5%
-       in 3.5 to 10.4 us (extracted core, ``signoff sim signoff/vref.toml line``). The note on the
-       line step keeps the split of the dip and the attempts.
+       VCAS. The worst deviation is 15.0, 21.5 and 15.2 mV at tt, slow and fast, back within 0.5%
+       in 3.0 to 5.6 us (extracted core, CI run, with the mirror's degeneration of D2; 18.7, 23.6
+       and 18.5 mV before it). The note on the line step keeps the split of the dip and the
+       attempts.
      - line bench in both modes with 1 fF and 10 pF at every corner (rows ``line_dip`` and
        ``line_recover`` of our own), with a known-answer test of its measurement.
    * - 15
@@ -154,9 +161,9 @@ extracted core and name their run.
      - The amplifier switches every stage's extra units at their sources from two current-starved
        ramps, and the clamp of the pMOS ramp (XIDD1) sits in its own well, so that the nMOS and pMOS
        units turn on and off together at every corner. The bias's hold caps for finding 14 took the
-       step at the fast corner past 12 mV, so both ramps got 1.2 pF instead of 0.8 pF. The step is
-       7.4, 6.1 and 9.2 mV at tt, slow and fast (extracted core, ``signoff sim signoff/vref.toml
-       function``).
+       step at the fast corner past 12 mV, so both ramps got 1.2 pF instead of 0.8 pF. With the
+       mirror's degeneration of D2 the fast units' switches are 3 um wide, and the step is 7.2, 6.9
+       and 10.0 mV at tt, slow and fast (extracted core, CI run).
      - function bench at every corner (row ``mode_step`` of our own, 12 mV).
    * - 16
      - The bench tests were marked to skip where ngspice is missing, so CI could pass with no
@@ -171,5 +178,17 @@ extracted core and name their run.
      - blocking
      - The start-up senses core current through a cascoded npn13G2 unit beside Q1 (SENSE), and until
        it flows it pulls OUTB low as well as lifting VREF and the bias.
-     - startup bench cases with +3 mV and -3 mV forced on the amplifier's mirror, 3.6 to 3.8 mV at
-       the input (rows ``startup_offset_pos`` and ``startup_offset_neg`` of our own configuration).
+     - startup bench cases with +7 mV and -7 mV forced on the amplifier's degenerated mirror, 3.7
+       to 4.2 mV at the input (rows ``startup_offset_pos`` and ``startup_offset_neg`` of our own
+       configuration; 3 mV gave the same input offset before the degeneration of D2).
+   * - D2
+     - The stretch rows (15 uVrms) were missed at the fast corner, 17.0 uVrms in low-power mode and
+       15.4 uVrms in fast mode (extracted core, CI run). Each device's spectrum, integrated from 0.1
+       to 10 Hz, put 92% of the power in the pair and the mirror, both grown 1.5 times from tt by
+       the noise gain G.
+     - minor (stretch)
+     - Each mirror unit gets rhigh source degeneration (135 kOhm, gm·R of 1.12 to 1.27 over the
+       corners), which divides the mirror's flicker current by about 2.2. The worst stretch figure
+       is 13.8 uVrms (fast mode, fast corner), and the low-power supply current stays 3.89 uA (CI
+       run). The note on the stretch noise keeps the ranking and the attempts.
+     - noise bench at every corner (``noise_lp`` and the stretch rows).

@@ -39,26 +39,27 @@ The circuit is four hand-written SPICE subcircuits in `circuit/`, joined by `cir
 
 ## Results
 
-The figures below come from `signoff run signoff/vref.toml` and `signoff run signoff/vref_core.toml` as `.ci/run` runs them, at the typical, slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives) corners, with 30 fixed-seed mismatch samples at typical. Every figure is from transistors with the extracted core: the drawn core from its Magic extraction and the amplifier, bias and start-up from their schematics with estimated wire loads. No figure comes from a model, since none exists yet.
+The figures below come from `signoff run signoff/vref.toml` and `signoff run signoff/vref_core.toml` as `.ci/run` runs them, at the typical, slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives) corners, with 30 fixed-seed mismatch samples at typical. Every figure is from transistors with the extracted core (the drawn core from its Magic extraction, the amplifier, bias and start-up from their schematics with estimated wire loads), except the two model rows, which compare the model fitted to runs of the blocks with the transistors.
 
 | row | limit | typical | worst, where | status |
 |---|---|---|---|---|
-| box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 7.52 ppm/C, code 7 | 7.54 ppm/C, slow, code 4 | met |
-| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 8.73 ppm/C, sample 24; codes 1 to 13, no end code | met |
-| VREF before trim, code 8, 27 C (vref_untrimmed) | 1.176 to 1.224 V | 1.2059 V | 1.2015 to 1.2132 V over process and supply | met |
-| noise 0.1 to 10 Hz, low-power (noise_lp) | at most 25 uVrms | 11.6 uVrms | 17.0 uVrms, fast | met |
-| noise stretch, low-power and fast | at most 15 uVrms | 11.6 and 10.2 uVrms | 17.0 and 15.4 uVrms, fast | missed (stretch) |
+| box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 7.26 ppm/C, code 7 | 7.97 ppm/C, slow, code 4 | met |
+| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 8.85 ppm/C, sample 9; codes 1 to 13, no end code | met |
+| VREF before trim, code 8, 27 C (vref_untrimmed) | 1.176 to 1.224 V | 1.2057 V | 1.2013 to 1.2131 V over process and supply | met |
+| noise 0.1 to 10 Hz, low-power (noise_lp) | at most 25 uVrms | 9.03 uVrms | 12.9 uVrms, fast | met |
+| noise stretch, low-power and fast | at most 15 uVrms | 9.03 and 9.25 uVrms | 12.9 and 13.8 uVrms, fast | met (stretch) |
 | supply current, low-power (iq_lp) | at most 6 uA | 3.89 uA | | met |
 | supply current, fast (iq_fast) | at most 30 uA | 13.5 uA | | met |
-| rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 91.2 and 91.9 dB | 89.2 and 89.5 dB, slow | met |
-| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 31.0 us | 39.8 us, slow | met |
-| start-up to 0.5%, fast (startup_fast) | at most 40 us | 28.7 us | 37.9 us, slow | met |
-| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 83.1 and 80.3 deg | 73.7 and 72.8 deg, slow | met |
-| settled error through ramp, fast, low-power, fast (function_tt, function) | at most 2% | 0.49% | 0.78%, slow | met |
-| model against transistors (model) | at most 1.5 mV | | | not built |
-| start-up with +3 mV and -3 mV on the mirror, 10 ms ramp, dip (our own rows) | at most 400 us | 31.4, 31.0, 0 and 6.5 us | 39.9, 39.6, 0 and 11.9 us, slow | met |
-| mode step (mode_step, our own) | at most 12 mV | 7.4 mV | 9.2 mV, fast | met |
-| supply step 2.7 to 3.6 V and back, 1 us edges (line_dip, line_recover, our own) | at most 24 mV, 20 us | 18.7 mV, 4.3 us | 23.6 mV, 10.4 us, slow | met |
+| rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 89.5 and 89.0 dB | 86.7 and 85.6 dB, fast | met |
+| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 31.3 us | 41.0 us, slow | met |
+| start-up to 0.5%, fast (startup_fast) | at most 40 us | 29.4 us | 39.1 us, slow | met |
+| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 76.9 and 78.3 deg | 67.7 and 69.3 deg, slow | met |
+| settled error through ramp, fast, low-power, fast (function_tt, function) | at most 2% | 0.48% | 0.77%, slow | met |
+| model against transistors, -40 to 85 C at the chosen code (model) | at most 1.5 mV | 0.24 mV, code 7 | 0.24 mV, typical (0.13 slow, 0.18 fast) | met |
+| trim span of the fitted model (model_trim_span, our own) | 6 to 11% of the PTAT term | 9.49% | 9.47 to 9.50% | met |
+| start-up with +7 mV and -7 mV on the mirror, 10 ms ramp, dip (our own rows) | at most 400 us | 31.5, 31.0, 0 and 9.4 us | 41.6, 40.7, 0 and 11.5 us, slow | met |
+| mode step (mode_step, our own) | at most 12 mV | 7.2 mV | 10.0 mV, fast | met |
+| supply step 2.7 to 3.6 V and back, 1 us edges (line_dip, line_recover, our own) | at most 24 mV, 20 us | 15.0 mV, 3.7 us | 21.5 mV, 5.6 us, slow | met |
 
 The drawn core alone (`signoff/vref_core.toml`, kind analog) has no DRC error in the kit's KLayout deck, matches its netlist in LVS, and takes 26,246 um² (185 by 142 um). Its own rows, on the extracted core:
 
@@ -67,17 +68,19 @@ The drawn core alone (`signoff/vref_core.toml`, kind analog) has no DRC error in
 | box coefficient of the pair's balance after trim (core_tc) | at most 60 ppm/C | 7.26 ppm/C, code 7 | 7.94 ppm/C, code 4 | 6.39 ppm/C, code 8 |
 | LU.b and wide-metal spacing violations (layout_rules, our own) | 0 | 0 | | |
 
+The model's 0.1 to 10 Hz noise records (`make noise-record`, 300 s each, seeds 1 and 2, fitted at typical in the same sign-off run) give 58.0 uV peak to peak in low-power mode and 76.3 uV in fast mode, model figures. The datasheet, `doc/datasheet.md`, holds the electrical characteristics, the trim table, the model's parameters at each corner, the area and the main curves, and `make datasheet` writes it from the last sign-off run.
+
 ![VREF against temperature at five codes](doc/img/vref_temperature.png)
 ![Start-up from a 10 us ramp](doc/img/startup.png)
 
-The two curves come from `make plots` (`tools/plots.py`), which runs the decks in `bench/plot/` on the schematic at the typical corner. They were made on the first landing's circuit and have not been run again.
+The curves come from `make plots` (`tools/plots.py`), which runs the decks in `bench/plot/` on the whole reference with the extracted core at the typical corner; the datasheet has the others.
 
 ## Using it
 
-Two commands set up and run everything on a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and `signoff`:
+Two commands set up and run everything on a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, OpenVAF, KLayout, Magic and `signoff`:
 
 - `make` runs every bench of the whole reference at the typical corner and prints its figures.
-- `make test` builds the device tables, the flicker fit, the operating point and the amplifier sizes from source, runs the tests (pytest), runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+- `make test` builds the device tables, the flicker fit, the operating point, the amplifier sizes and the model from source, runs the tests (pytest), runs `signoff run` on each configuration in `signoff/`, writes the datasheet from that run, and prints `signoff/pending`.
 
 While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs one bench at one corner on the schematic (`VDD=` sets the supply, `PASSIVES=bcs` or `wcs` the corner of the resistors, capacitors and npn, and `CORE=build/layout/vref_core.extracted.spice` the extracted core), and `signoff sim signoff/vref.toml noise --corner slow` runs it through sign-off on the extracted core.
 
@@ -99,7 +102,7 @@ The flicker fit and the sizing are Python (numpy, scipy, pytest), in `flicker/`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine. `signoff/vref.toml` (kind models) judges every row of the specification on the whole reference with the extracted core at the typical, slow and fast corners and over 30 fixed-seed mismatch samples, checks the committed sizes against a rebuild, and plants the flicker-fit faults. `signoff/vref_core.toml` (kind analog) runs the kit's DRC and Magic's LVS on the drawn core, simulates its extraction in the core bench, runs our own rule check, and plants the layout fault (a centre-site strap drawn one row low, which LVS catches). Only a last line of SIGNOFF PASS is signed off. Until the whole specification is built, rows and parts not done yet stand in `signoff/pending` with their reasons, and the run ends in SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine. `signoff/vref.toml` (kind models) judges every row of the specification on the whole reference with the extracted core at the typical, slow and fast corners and over 30 fixed-seed mismatch samples, checks the committed sizes against a rebuild, and plants the flicker-fit faults and two circuit faults: the eight trim units of bit 3 drawn at twice their length, which the fitted model's trim span must catch, and a Miller capacitor typed a hundredth of its area, which the loop bench's phase margin must catch. `signoff/vref_core.toml` (kind analog) runs the kit's DRC and Magic's LVS on the drawn core, simulates its extraction in the core bench, runs our own rule check, and plants the layout fault (a centre-site strap drawn one row low, which LVS catches). Only a last line of SIGNOFF PASS is signed off. A row or part not met or not built would stand in `signoff/pending` with its reason and leave the run at SIGNOFF OPEN; the list is empty now.
 
 ## Documents
 
