@@ -8,11 +8,7 @@ The IP holds no logic. LP and TRIM[3:0] are static VDD-level CMOS inputs that th
 
 ## Source of the figures
 
-The tables come from `signoff run signoff/vref.toml` (signoff 1.6c, configuration vref, verdict OPEN, report written 2026-12-25 15:28 UTC) and `signoff run signoff/vref_core.toml` (signoff 1.6c, configuration vref_core, verdict PASS, report written 2026-12-25 15:29 UTC). In the first, vref_core is simulated from its extracted layout and vref_amp, vref_bias and vref_startup as schematics with estimated wire loads, so its rows say "transistors, extracted core". The second simulates the extracted core alone.
-
-The verdict is open because these items stand on the pending list:
-
-- model: the Verilog-A model, its block simulations and its comparison bench are not built yet
+The tables come from `signoff run signoff/vref.toml` (signoff 1.6c, configuration vref, verdict PASS, report written 2026-12-25 17:45 UTC) and `signoff run signoff/vref_core.toml` (signoff 1.6c, configuration vref_core, verdict PASS, report written 2026-12-25 17:46 UTC). In the first, vref_core is simulated from its extracted layout and vref_amp, vref_bias and vref_startup as schematics with estimated wire loads, so its rows say "transistors, extracted core". The second simulates the extracted core alone.
 
 ## Pins
 
@@ -40,53 +36,53 @@ Least and greatest are over the corners (and supplies where a row sets them), an
 
 | parameter | least | typical | greatest | unit | limit | source |
 |---|---|---|---|---|---|---|
-| Box coefficient after trim, -40 to 85 C | 6.127 (fast) | 7.522 | 7.545 (slow) | ppm/C | at most 60 | transistors, extracted core |
-| Box coefficient after trim, 30 mismatch samples at typical | 5.803 (tt sample 8) | 7.042 (mean of 30) | 8.727 (tt sample 24) | ppm/C | at most 100 | transistors, extracted core |
-| VREF before trim, code 8, 27 C, 2.7 to 3.6 V | 1.2015 (fast, 27 C, 3.3 V) | 1.2059 | 1.2132 (slow, 27 C, 2.7 V) | V | 1.176 to 1.224 | transistors, extracted core |
-| Noise 0.1 to 10 Hz, low-power, 10 pF (.noise) | 8.068 (slow) | 11.6 | 16.97 (fast) | uVrms | at most 25; stretch at most 15 | transistors, extracted core |
-| Noise 0.1 to 10 Hz, fast, 10 pF (.noise) | 7.061 (slow) | 10.25 | 15.37 (fast) | uVrms | stretch at most 15 | transistors, extracted core |
+| Box coefficient after trim, -40 to 85 C | 6.641 (fast) | 7.256 | 7.972 (slow) | ppm/C | at most 60 | transistors, extracted core |
+| Box coefficient after trim, 30 mismatch samples at typical | 6.252 (tt sample 25) | 7.435 (mean of 30) | 8.853 (tt sample 9) | ppm/C | at most 100 | transistors, extracted core |
+| VREF before trim, code 8, 27 C, 2.7 to 3.6 V | 1.2013 (fast, 27 C, 3.6 V) | 1.2057 | 1.2131 (slow, 27 C, 2.7 V) | V | 1.176 to 1.224 | transistors, extracted core |
+| Noise 0.1 to 10 Hz, low-power, 10 pF (.noise) | 6.443 (slow) | 9.026 | 12.95 (fast) | uVrms | at most 25; stretch at most 15 | transistors, extracted core |
+| Noise 0.1 to 10 Hz, fast, 10 pF (.noise) | 6.438 (slow) | 9.253 | 13.8 (fast) | uVrms | stretch at most 15 | transistors, extracted core |
 | Supply current, low-power, 3.3 V, 27 C | 3.89 (tt) | 3.89 | 3.89 (tt) | uA | at most 6 | transistors, extracted core |
 | Supply current, fast, 3.3 V, 27 C | 13.49 (tt) | 13.49 | 13.49 (tt) | uA | at most 30 | transistors, extracted core |
-| Supply rejection at 100 Hz, low-power | 89.18 (slow) | 91.24 | 91.24 (tt) | dB | at least 40 | transistors, extracted core |
-| Supply rejection at 100 Hz, fast | 89.45 (slow) | 91.88 | 92.54 (fast) | dB | at least 40 | transistors, extracted core |
-| Start-up to 0.5% from a 10 us ramp, low-power | 27.28 (fast) | 30.97 | 39.76 (slow) | us | at most 400 | transistors, extracted core |
-| Start-up to 0.5% from a 10 us ramp, fast | 25.14 (fast) | 28.71 | 37.94 (slow) | us | at most 40 | transistors, extracted core |
-| Phase margin with 10 pF, low-power | 73.69 (slow) | 83.11 | 90.65 (fast) | deg | at least 55 | transistors, extracted core |
-| Phase margin with 10 pF, fast | 72.81 (slow) | 80.32 | 88.88 (fast) | deg | at least 55 | transistors, extracted core |
-| Settled error from 1.200 V at code 8, through fast, low-power, fast | 0.06225 (fast) | 0.4938 | 0.7768 (slow) | % | at most 2 | transistors, extracted core |
-| Start-up with +3 mV on the mirror, low-power | 27.56 (fast) | 31.38 | 39.91 (slow) | us | own: at most 400 | transistors, extracted core |
-| Start-up with -3 mV on the mirror, low-power | 27.12 (fast) | 30.96 | 39.62 (slow) | us | own: at most 400 | transistors, extracted core |
+| Supply rejection at 100 Hz, low-power | 86.66 (fast) | 89.52 | 89.52 (tt) | dB | at least 40 | transistors, extracted core |
+| Supply rejection at 100 Hz, fast | 85.55 (fast) | 89.02 | 89.02 (tt) | dB | at least 40 | transistors, extracted core |
+| Start-up to 0.5% from a 10 us ramp, low-power | 27.66 (fast) | 31.26 | 41 (slow) | us | at most 400 | transistors, extracted core |
+| Start-up to 0.5% from a 10 us ramp, fast | 25.48 (fast) | 29.4 | 39.12 (slow) | us | at most 40 | transistors, extracted core |
+| Phase margin with 10 pF, low-power | 67.68 (slow) | 76.94 | 84.86 (fast) | deg | at least 55 | transistors, extracted core |
+| Phase margin with 10 pF, fast | 69.29 (slow) | 78.25 | 89 (fast) | deg | at least 55 | transistors, extracted core |
+| Settled error from 1.200 V at code 8, through fast, low-power, fast | 0.03058 (fast) | 0.4776 | 0.7678 (slow) | % | at most 2 | transistors, extracted core |
+| Model against transistors, -40 to 85 C, chosen code | 0.1329 (slow) | 0.2416 | 0.2416 (tt) | mV | at most 1.5 | model, fitted to the extracted core |
+| Start-up with +7 mV on the mirror (about 4 mV at the input), low-power | 27.71 (fast) | 31.45 | 41.59 (slow) | us | own: at most 400 | transistors, extracted core |
+| Start-up with -7 mV on the mirror (about 4 mV at the input), low-power | 27.79 (fast) | 31.04 | 40.73 (slow) | us | own: at most 400 | transistors, extracted core |
 | Settling after the end of a 10 ms ramp, low-power | 0 (tt) | 0 | 0 (tt) | us | own: at most 400 | transistors, extracted core |
-| Settling after a 50 us dip to 0.5 V, low-power | 2.252 (fast) | 6.49 | 11.93 (slow) | us | own: at most 400 | transistors, extracted core |
-| VREF deviation on a 2.7 to 3.6 V supply step and back, 1 us edges | 18.52 (fast) | 18.65 | 23.55 (slow) | mV | own: at most 24 | transistors, extracted core |
-| Recovery to 0.5% after that supply step | 3.514 (fast) | 4.302 | 10.41 (slow) | us | own: at most 20 | transistors, extracted core |
-| VREF deviation on a mode change | 6.111 (slow) | 7.418 | 9.228 (fast) | mV | own: at most 12 | transistors, extracted core |
+| Settling after a 50 us dip to 0.5 V, low-power | 7.965 (fast) | 9.443 | 11.52 (slow) | us | own: at most 400 | transistors, extracted core |
+| VREF deviation on a 2.7 to 3.6 V supply step and back, 1 us edges | 14.96 (tt) | 14.96 | 21.53 (slow) | mV | own: at most 24 | transistors, extracted core |
+| Recovery to 0.5% after that supply step | 3.014 (fast) | 3.712 | 5.612 (slow) | us | own: at most 20 | transistors, extracted core |
+| VREF deviation on a mode change | 6.927 (slow) | 7.248 | 9.98 (fast) | mV | own: at most 12 | transistors, extracted core |
+| Trim span over the 16 codes, in % of the PTAT term at code 8 | 9.471 (fast) | 9.493 | 9.498 (slow) | % | own: 6 to 11 | model, fitted to the extracted core |
 | Core alone, box coefficient of the pair's balance after trim | 6.395 (fast) | 7.256 | 7.941 (slow) | ppm/C | at most 60 | core alone, extracted |
-
-The row model (at most 1.5 mV) is not measured in this run.
 
 ## Trim
 
-Codes change only R2, so each step moves the PTAT term. The trim bench sweeps all 16 codes from -40 to 85 C and takes the code of least box coefficient. The table is at typical (tt, 3.3 V), from `build/ds-trim/spec/trim/tt/run.log`, whose chosen code and coefficient equal the sign-off table's.
+Codes change only R2, so each step moves the PTAT term. The trim bench sweeps all 16 codes from -40 to 85 C and takes the code of least box coefficient. The table is at typical (tt, 3.3 V), from `build/signoff/vref/spec/trim/tt/run.log`, whose chosen code and coefficient equal the sign-off table's.
 
 | code | VREF at 27 C (V) | box coefficient (ppm/C) |
 |---|---|---|
-| 0 | 1.17834 | 66.73 |
-| 1 | 1.18170 | 56.90 |
-| 2 | 1.18515 | 46.65 |
-| 3 | 1.18852 | 36.93 |
-| 4 | 1.19206 | 26.29 |
-| 5 | 1.19542 | 17.49 |
-| 6 | 1.19888 | 9.87 |
-| **7** (chosen) | 1.20224 | 7.52 |
-| 8 | 1.20588 | 14.24 |
-| 9 | 1.20924 | 23.18 |
-| 10 | 1.21269 | 32.98 |
-| 11 | 1.21605 | 42.25 |
-| 12 | 1.21960 | 52.50 |
-| 13 | 1.22296 | 61.67 |
-| 14 | 1.22641 | 71.25 |
-| 15 | 1.22977 | 80.31 |
+| 0 | 1.17820 | 67.55 |
+| 1 | 1.18156 | 57.72 |
+| 2 | 1.18501 | 47.47 |
+| 3 | 1.18837 | 37.76 |
+| 4 | 1.19192 | 27.06 |
+| 5 | 1.19528 | 18.27 |
+| 6 | 1.19873 | 10.51 |
+| **7** (chosen) | 1.20209 | 7.26 |
+| 8 | 1.20573 | 13.77 |
+| 9 | 1.20909 | 22.33 |
+| 10 | 1.21254 | 32.19 |
+| 11 | 1.21590 | 41.46 |
+| 12 | 1.21945 | 51.63 |
+| 13 | 1.22281 | 60.79 |
+| 14 | 1.22626 | 70.44 |
+| 15 | 1.22962 | 79.50 |
 
 The codes span 51.4 mV at 27 C. tt chooses code 7, slow chooses code 4, fast chooses code 8. The 30 mismatch samples choose codes 1 to 13, none of them at an end code.
 
@@ -98,20 +94,49 @@ The amplifier, bias and start-up are not drawn. Their area is an estimate from t
 
 | block | MOS (um2) | MIM (um2) | resistors (um2) | npn (um2) | devices (um2) | x 2.5 (um2) |
 |---|---|---|---|---|---|---|
-| vref_amp | 3,770 | 7,193 | 400 | 0 | 11,363 | 28,408 (estimate) |
+| vref_amp | 3,769 | 7,193 | 608 | 0 | 11,570 | 28,924 (estimate) |
 | vref_bias | 1,353 | 900 | 990 | 48 | 3,291 | 8,227 (estimate) |
 | vref_startup | 432 | 25 | 0 | 0 | 457 | 1,142 (estimate) |
 
-With the drawn core the total is about 0.0640 mm2, over the architecture's aim of 0.05 mm2 (geode-vref architecture, Budgets). The blocks are placed beside the core, and the top-level routing between them is not counted.
+With the drawn core the total is about 0.0645 mm2, over the architecture's aim of 0.05 mm2 (geode-vref architecture, Budgets). The blocks are placed beside the core, and the top-level routing between them is not counted.
 
 ## Model
 
-Long records come from the model, not from transistors. `make noise-record` runs it for 100 s with seed 1 and takes the noise from 0.1 to 10 Hz. The rms figures from .noise on transistors are in the electrical characteristics above.
+`model/vref.va` is a Verilog-A model for simulations of the chip around the IP, compiled by OpenVAF (`make model` writes `build/model/vref.osdi`). Its pins are those of the IP. It gives VREF against temperature, trim code and mode as
 
-| mode | peak to peak (uV) | rms (uV) | source |
-|---|---|---|---|
-| low-power | 60.1 | 10.2 | stand-in for development, not a model run |
-| fast | 55.0 | 9.1 | stand-in for development, not a model run |
+    VBE1 = vg0 - (vg0 - vbe0) T/Tnom - xti VT ln(T/Tnom)
+    VREF = (VBE1 + 2 (ratio + unit code) VT ln 8) (1 + divider) + offset + offset_tc (T - Tnom)
+
+with Tnom of 300.15 K, behind one pole and an output resistance in each mode, and with white and flicker noise in each mode. The model bench (`bench/model.py`) fits it at each corner to runs of the blocks: Q1's VBE alone, the amplifier with a copy of the input pair, and the extracted core alone at codes 0, 8 and 15 with its pair drains where the amplifier holds them, then the whole reference's output noise and output impedance. It then compares the model with the whole reference from -40 to 85 C at the code of least box coefficient. The parameters below are those of the sign-off run named above (model, fitted to the extracted core).
+
+| parameter | unit | meaning | tt | slow | fast |
+|---|---|---|---|---|---|
+| vg0 | V | bandgap at 0 K of VBE1's line | 1.0056 | 1.0041 | 1.0060 |
+| vbe0 | V | VBE1 at 27 C (Q1's 16 units at 0.5 uA) | 0.5736 | 0.5815 | 0.5675 |
+| xti |  | curvature of VBE1 | 1.404 | 1.425 | 1.412 |
+| ratio |  | R2/R1 at code 0 | 4.1604 | 4.1461 | 4.1811 |
+| unit |  | one trim unit of R2, over R1 | 0.02764 | 0.02756 | 0.02771 |
+| divider |  | Ra/Rb | 0.15385 | 0.15385 | 0.15385 |
+| offset | mV | offset at VREF from the amplifier, at 27 C | -0.010 | -0.004 | -0.023 |
+| rout_lp | Ohm | output resistance, low-power | 36.1 | 37.2 | 38.5 |
+| rout_fast | Ohm | output resistance, fast | 8.0 | 6.7 | 10.3 |
+| pole_lp | kHz | output pole, low-power | 158 | 100 | 316 |
+| pole_fast | kHz | output pole, fast | 1413 | 1000 | 1995 |
+| white_lp | nV/rtHz | white noise, low-power | 658 | 578 | 722 |
+| white_fast | nV/rtHz | white noise, fast | 646 | 571 | 704 |
+| flicker_lp | uV/rtHz | flicker noise at 1 Hz, low-power | 4.06 | 2.81 | 5.92 |
+| flicker_fast | uV/rtHz | flicker noise at 1 Hz, fast | 4.16 | 2.80 | 6.31 |
+| flicker_exp_lp |  | flicker exponent, low-power | 1.084 | 1.072 | 1.096 |
+| flicker_exp_fast |  | flicker exponent, fast | 1.103 | 1.086 | 1.117 |
+| code |  | code that the model chooses | 7 | 4 | 8 |
+| error | mV | largest difference from the transistors, -40 to 85 C | 0.242 | 0.133 | 0.177 |
+
+Records too long for CI come from the model. `make noise-record` takes the model fitted at tt to the extracted core (`build/signoff/vref/spec/model/tt`, code 7), feeds it a seeded record of 300 s whose density is the fitted white and flicker noise, and reads VREF through a first-order high-pass at 0.1 Hz and a fourth-order low-pass at 10 Hz. Peak to peak is the largest over 10 s windows after 10 s of settling. These are model figures, from one record each.
+
+| mode | peak to peak (uV) | rms (uV) | seed | length (s) | source |
+|---|---|---|---|---|---|
+| low-power | 58.0 | 8.8 | 1 | 300 | model |
+| fast | 76.3 | 9.5 | 2 | 300 | model |
 
 ## Notes
 
