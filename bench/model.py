@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
-from tools.bench import ERROR, spiceinit  # noqa: E402
+from tools.bench import BenchError, ngspice  # noqa: E402
 
 DECKS = ROOT / "bench" / "model"
 CODES = (0, 8, 15)
@@ -23,7 +23,7 @@ AMP_TEMPS = (-40, -20, 0, 27, 50, 70, 85)
 SYMMETRIC_HOLD = 0.52
 
 
-class BenchFailure(RuntimeError):
+class BenchFailure(BenchError):
     pass
 
 
@@ -64,10 +64,6 @@ class Runner:
         body = re.sub(r"(?im)^\.end\s*$", "", body[1])
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        spiceinit(folder)
-        if osdi:
-            with open(folder / ".spiceinit", "a") as handle:
-                handle.write(f"osdi '{osdi}'\n")
         includes = [f".include {self.header}", f".include {ROOT / 'circuit' / 'amp_sizes.spice'}"]
         if not osdi:
             includes.append(f".include {self.netlist}")
@@ -76,20 +72,12 @@ class Runner:
         text = "\n".join([f"* model bench {name}", *includes, body, *lines, f".param vdd={self.vdd}", ".end", ""])
         text = re.sub(r"(?m)^\.include (bench/\S+)$", lambda match: f".include {ROOT / match[1]}", text)
         (folder / "run.sp").write_text(text)
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                                    text=True, timeout=1500)
-        except FileNotFoundError as error:
-            raise BenchFailure("ngspice is not on PATH") from error
-        except subprocess.TimeoutExpired as error:
-            raise BenchFailure(f"{name} did not finish in 25 minutes") from error
-        log = result.stdout + result.stderr
-        (folder / "run.log").write_text(log)
-        if result.returncode or ERROR.search(log):
-            problems = [line for line in log.splitlines() if ERROR.search(line)][:3]
-            raise BenchFailure(f"{name} failed (see {folder / 'run.log'}): " + "; ".join(problems))
-        return folder, log
+        return folder, ngspice(folder, name, osdi=osdi, timeout=1500)
+
+
+def code_params(code, prefix):
+    """One .param a trim bit, as the decks name them (b3 to b0 in the pins, t3 to t0 in the core deck)."""
+    return [f".param {prefix}{bit}={(code >> bit) & 1}" for bit in range(4)]
 
 
 def table(path, columns):
@@ -124,7 +112,7 @@ def amplifier(runner):
 
 def core(runner, name, code, hold_a, hold_b, target):
     """VREF at which the core's drain currents differ by target(T), at each temperature of the sweep."""
-    bits = [f".param t{bit}={(code >> bit) & 1}" for bit in range(4)]
+    bits = code_params(code, "t")
     holds = [f".param a{index}={value:.9g}" for index, value in enumerate(hold_a)]
     holds += [f".param b{index}={value:.9g}" for index, value in enumerate(hold_b)]
     folder, _ = runner.run(name, "core.sp", bits + holds)
@@ -147,7 +135,7 @@ def core(runner, name, code, hold_a, hold_b, target):
 
 
 def output(runner, code):
-    bits = [f".param b{bit}={(code >> bit) & 1}" for bit in range(4)]
+    bits = code_params(code, "b")
     result = {}
     for mode, name in ((1, "lp"), (0, "fast")):
         folder, log = runner.run(f"output_{name}", "output.sp", [f".param lp={mode}", *bits], whole=True)
@@ -171,7 +159,7 @@ def output(runner, code):
 
 
 def whole(runner, code):
-    bits = [f".param b{bit}={(code >> bit) & 1}" for bit in range(4)]
+    bits = code_params(code, "b")
     folder, _ = runner.run("whole", "whole.sp", bits, whole=True)
     curves = []
     for half in ("cold", "hot"):
@@ -187,16 +175,8 @@ def join(curves):
     return np.concatenate([cold_t[::-1], hot_t[1:]]), np.concatenate([cold_v[::-1], hot_v[1:]])
 
 
-def model_lines(params):
-    names = ("vg0", "vbe0", "xti", "ratio", "unit", "divider", "offset", "offset_tc", "rout_lp", "rout_fast",
-             "pole_lp", "pole_fast", "white_lp", "white_fast", "flicker_lp", "flicker_fast", "flicker_exp_lp",
-             "flicker_exp_fast")
-    values = " ".join(f"{name}={params[name]:.9g}" for name in names)
-    return [f".model vref_fitted vref_model {values}"]
-
-
 def model_curves(runner, params, osdi):
-    folder, _ = runner.run("model", "model.sp", model_lines(params), osdi=osdi)
+    folder, _ = runner.run("model", "model.sp", [fit.model_card(params)], osdi=osdi)
     curves = {}
     for code in range(16):
         halves = []
@@ -311,7 +291,7 @@ def main():
     try:
         folder = Path(setting("SIGNOFF_DIR"))
         figures = bench(folder, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), float(setting("SIGNOFF_VDD")))
-    except (BenchFailure, fit.ModelError, OSError, ValueError) as error:
+    except (BenchError, fit.ModelError, OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -46,6 +46,21 @@ def box_ppm(values):
     return (values.max() - values.min()) / values.mean() / 125.0 * 1e6
 
 
+# MODEL CARD
+PARAMETERS = ("vg0", "vbe0", "xti", "ratio", "unit", "divider", "offset", "offset_tc", "rout_lp", "rout_fast",
+              "pole_lp", "pole_fast", "white_lp", "white_fast", "flicker_lp", "flicker_fast", "flicker_exp_lp",
+              "flicker_exp_fast")
+
+
+def model_card(params, name="vref_fitted"):
+    """The .model line of model/vref.va with every fitted parameter."""
+    missing = [parameter for parameter in PARAMETERS if parameter not in params]
+    if missing:
+        raise ModelError(f"the model has no {', '.join(missing)}")
+    values = " ".join(f"{parameter}={params[parameter]:.9g}" for parameter in PARAMETERS)
+    return f".model {name} vref_model {values}"
+
+
 # CORE
 def fit_core(temp_k, code, balance, vbe0, divider, offset=0.0, offset_tc=0.0):
     """Fits vg0, xti, ratio and unit to the core's balance at several codes and temperatures.

@@ -248,3 +248,15 @@ def test_record_refuses_a_missing_or_garbled_model_run(tmp_path):
     (tmp_path / "model.json").write_text("{not json")
     with pytest.raises(noise_record.BenchError, match="not the model bench's record"):
         noise_record.model_params(tmp_path)
+
+
+def test_model_card_names_every_parameter_and_refuses_a_missing_one():
+    params = dict(KNOWN, rout_lp=77.0, rout_fast=17.0, pole_lp=2.5e5, pole_fast=1.4e6, white_lp=4e-13,
+                  white_fast=4e-13, flicker_lp=2.8e-11, flicker_fast=2.2e-11, flicker_exp_lp=1.05,
+                  flicker_exp_fast=1.04)
+    card = fit.model_card(params)
+    assert card.startswith(".model vref_fitted vref_model ")
+    assert "ratio=4.16 " in card and "flicker_exp_fast=1.04" in card
+    del params["unit"]
+    with pytest.raises(fit.ModelError, match="unit"):
+        fit.model_card(params)

@@ -40,12 +40,36 @@ def header(entry, temp=None, passives=None):
     return lines
 
 
-def spiceinit(folder):
-    osdi = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+def spiceinit(folder, osdi=None):
+    kit = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi '{osdi}/{name}.osdi'" for name in OSDI]
+    lines += [f"osdi '{kit}/{name}.osdi'" for name in OSDI]
+    if osdi:
+        lines.append(f"osdi '{osdi}'")
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, label, deck="run.sp", osdi=None, timeout=1800):
+    """Runs one deck in its own folder with one thread, writes its log beside it, and fails on any
+    error that ngspice prints. Returns the log."""
+    folder = Path(folder)
+    spiceinit(folder, osdi)
+    log_path = folder / (Path(deck).stem + ".log")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True,
+                                timeout=timeout)
+    except FileNotFoundError as error:
+        raise BenchError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{label} did not finish in {timeout / 60:g} minutes") from error
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode or ERROR.search(log):
+        problems = [line for line in log.splitlines() if ERROR.search(line)][:5]
+        raise BenchError(f"{label} failed (see {log_path}): " + "; ".join(problems))
+    return log
 
 
 def with_core(folder, core):
@@ -107,7 +131,6 @@ def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, de
     label += "-extracted" if core else ""
     folder = Path(folder or ROOT / "build" / "bench" / label)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
 
     text = [f"* {bench} at {label}", *header(corner(corner_name), temp, passives)]
     if mode:
@@ -125,16 +148,7 @@ def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, de
     supply = corner(corner_name)["vdd"] if vdd is None else vdd
     (folder / "run.sp").write_text("\n".join(text) + "\n" + body + f"\n.param vdd={supply}\n.end\n")
 
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=1800)
-    except FileNotFoundError as error:
-        raise BenchError("ngspice is not on PATH") from error
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode or ERROR.search(log):
-        problems = [line for line in log.splitlines() if ERROR.search(line)][:5]
-        raise BenchError(f"{bench} at {label} failed (see {folder / 'run.log'}): " + "; ".join(problems))
+    log = ngspice(folder, f"{bench} at {label}")
     figures = {}
     for line in log.splitlines():
         if match := FIGURE.match(line):

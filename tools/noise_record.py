@@ -3,15 +3,13 @@
 import argparse
 import json
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy import signal
 
-from bench import ROOT, BenchError, run, spiceinit
+from bench import ROOT, BenchError, ngspice, run
 
 sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
@@ -74,10 +72,8 @@ def transient(folder, osdi, params, mode, record, rate_hz):
     """Runs the compiled model with the record in series with its output, through the 10 pF load."""
     times = np.arange(len(record)) / rate_hz
     points = "\n".join(f"+ {time:.6g} {value:.6e}" for time, value in zip(times, record))
-    names = [name for name in params if name not in ("tnom",)]
-    values = " ".join(f"{name}={params[name]:.9g}" for name in names)
     deck = f"""* geode-vref noise record of the model, {mode}
-.model vref_fitted vref_model {values}
+{fit.model_card(params)}
 VDD VDD 0 3.3
 VLP LP 0 {3.3 * MODES[mode]}
 V3 T3 0 3.3
@@ -97,16 +93,11 @@ wrdata record.txt v(vref)
 """
     run_folder = folder / f"record_{mode}"
     run_folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(run_folder)
-    with open(run_folder / ".spiceinit", "a") as handle:
-        handle.write(f"osdi '{osdi}'\n")
     (run_folder / "record.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "record.sp"], cwd=run_folder, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(run_folder)), timeout=1800)
-    (run_folder / "record.log").write_text(result.stdout + result.stderr)
+    ngspice(run_folder, f"the model's transient in {mode} mode", deck="record.sp", osdi=osdi)
     data = run_folder / "record.txt"
-    if result.returncode or not data.is_file():
-        raise BenchError(f"the model's transient in {mode} mode failed (see {run_folder / 'record.log'})")
+    if not data.is_file():
+        raise BenchError(f"the model's transient in {mode} mode wrote no record (see {run_folder / 'record.log'})")
     table = np.loadtxt(data, ndmin=2)
     return np.interp(times, table[:, 0], table[:, 1])
 
@@ -144,7 +135,7 @@ def main(argv=None):
             expected = fit.band_rms(params[f"white_{mode}"], params[f"flicker_{mode}"], params[f"flicker_exp_{mode}"])
             result["modes"][mode] = {"seed": options.seed + offset, "pp_uv": peak_to_peak(filtered, RATE_HZ) * 1e6,
                                      "rms_uv": float(np.std(settled)) * 1e6, "spectrum_rms_uv": expected * 1e6}
-    except (BenchError, KeyError, ValueError) as error:
+    except (BenchError, fit.ModelError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     OUT.mkdir(parents=True, exist_ok=True)
