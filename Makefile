@@ -98,7 +98,7 @@ export PYTHON_EXE
 
 layout: build/layout/vref_core.gds
 
-build/layout/vref_core.gds: layout/vref_core.py layout/devices.py circuit/vref_core.spice circuit/amp_sizes.spice
+build/layout/vref_core.gds: layout/vref_core.py layout/parts.py layout/devices.py circuit/vref_core.spice circuit/amp_sizes.spice
 	@mkdir -p $(@D)
 	$(PYTHON) layout/vref_core.py --out $@
 
