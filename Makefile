@@ -14,14 +14,17 @@ include mk/flicker.mk
 all: figures
 
 # REFERENCE AT TYPICAL
-EXTRACTED := build/layout/vref_core.extracted.spice
+# Every drawn leaf is simulated from its extraction; the start-up is not drawn yet.
+DRAWN := vref_core vref_amp vref_bias
+EXTRACTED := $(patsubst %,build/layout/%.extracted.spice,$(DRAWN))
+LEAF_OPTIONS := $(foreach cell,$(DRAWN),--leaf $(cell)=build/layout/$(cell).extracted.spice)
 
 figures: extracted
-	@for bench in $(BENCHES); do $(PYTHON) tools/bench.py $$bench --corner tt --core $(EXTRACTED) || exit 1; done
+	@for bench in $(BENCHES); do $(PYTHON) tools/bench.py $$bench --corner tt $(LEAF_OPTIONS) || exit 1; done
 
 # ONE BENCH AT ONE CORNER
 bench:
-	$(PYTHON) tools/bench.py $(BENCH) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) $(if $(MODE),--mode $(MODE)) $(if $(PASSIVES),--passives $(PASSIVES)) $(if $(CORE),--core $(CORE))
+	$(PYTHON) tools/bench.py $(BENCH) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) $(if $(MODE),--mode $(MODE)) $(if $(PASSIVES),--passives $(PASSIVES)) $(if $(CORE),--core $(CORE)) $(if $(filter extracted,$(LEAVES)),$(LEAF_OPTIONS))
 
 # OPERATING POINT FOR THE SIZING
 op: build/op/tt.txt
@@ -92,23 +95,31 @@ $(PLOT_IMAGES): tools/plots.py tools/bench.py $(wildcard bench/plot/*.sp) bench/
 		$(wildcard circuit/*.spice) $(EXTRACTED)
 	$(PYTHON) tools/plots.py $(basename $(notdir $@))
 
-# DRAWN CORE
+# DRAWN LEAVES
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-layout: build/layout/vref_core.gds
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
 build/layout/vref_core.gds: layout/vref_core.py layout/parts.py layout/devices.py circuit/vref_core.spice circuit/amp_sizes.spice
 	@mkdir -p $(@D)
 	$(PYTHON) layout/vref_core.py --out $@
 
+build/layout/vref_amp.gds: layout/vref_amp.py layout/parts.py layout/devices.py circuit/vref_amp.spice circuit/amp_sizes.spice
+	@mkdir -p $(@D)
+	$(PYTHON) layout/vref_amp.py --out $@
+
+build/layout/vref_bias.gds: layout/vref_bias.py layout/parts.py layout/devices.py circuit/vref_bias.spice
+	@mkdir -p $(@D)
+	$(PYTHON) layout/vref_bias.py --out $@
+
 # Magic's netlist drops the schematic's selft=0 and keeps shorted dummies, so the simulated netlist
 # gets selft=0 back and leaves the dummies out.
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): build/layout/vref_core.gds layout/extracted.py layout/extract.toml
-	signoff extract layout/extract.toml vref_core
-	$(PYTHON) layout/extracted.py build/extracted/vref_core.spice $@
+build/layout/%.extracted.spice: build/layout/%.gds layout/extracted.py layout/extract.toml
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/extracted.py build/extracted/$*.spice $@ $(if $(filter vref_amp,$*),--without-npn)
 
 layout-png: doc/img/vref_core_layout.png
 

@@ -7,10 +7,14 @@
 .control
 op
 let vref_v = v(vref)
-let kick_na = (abs(@n.xdut.xstart.xkickb.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xkicko.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xkickv.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xthr.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xstat.nsg13_hv_nmos[ids]) + abs(@n.xdut.xstart.xrefa.nsg13_hv_pmos[ids]) + abs(@n.xdut.xstart.xvu.nsg13_hv_pmos[ids]))*1e9
+* The kicks are off while ENABLE is low and RUN high. Both are labelled nets of the start-up,
+* so they keep their names in its extraction, where device names do not survive.
+let enable_v = v(xdut.xstart.enable)
+let run_v = v(xdut.xstart.run)
 echo "vref_v = $&vref_v"
-echo "kick_na = $&kick_na"
-if abs(vref_v - 1.2) gt 0.024 or kick_na gt 50
+echo "enable_v = $&enable_v"
+echo "run_v = $&run_v"
+if abs(vref_v - 1.2) gt 0.024 or enable_v gt 0.1*v(vdd) or run_v lt 0.9*v(vdd)
   echo "Error: the operating point is not the running reference, so this run is void"
 end
 .endc

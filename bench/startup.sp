@@ -3,6 +3,12 @@
 .include bench/pins.spice
 .options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
+* OFFSET
+* 50 nA into OUTA moves VREF in low-power mode as far as 4.8 to 10.5 mV at the pair's input would
+* (fast corner to slow corner), more than the 3.7 to 4.2 mV that the mirror offset gave before.
+.param ioffset=0
+IOFFSET 0 xdut.outa dc {ioffset}
+
 .control
 * Cases 1 and 2 are the rows' 10 us ramps in low-power and fast mode. Cases 3 to 6 are low-power cases
 * that the start-up must also survive: an input offset of either sign, a 10 ms ramp, and a dip to 0.5 V
@@ -14,6 +20,10 @@ if $?bench_modes
   else
     set cases = ( 1 3 4 5 6 )
   end
+end
+* A block's own configuration runs the case of its row alone.
+if $?bench_cases
+  set cases = ( $bench_cases )
 end
 foreach case $cases
   set offset = 0
@@ -30,10 +40,10 @@ foreach case $cases
     set stop = 200u
   end
   if $case = 3
-    set offset = 7m
+    set offset = 50n
   end
   if $case = 4
-    set offset = -7m
+    set offset = -50n
   end
   if $case = 5
     alterparam tramp = 10m
@@ -52,14 +62,12 @@ foreach case $cases
     set start = 554u
     set stop = 1500u
   end
+  * The offset is a bench current into OUTA, a port that keeps its name in every extraction.
+  alterparam ioffset = $offset
   reset
   * vntol of 10 uV, 600 times inside the 0.5% window: at 1 uV the extracted npn array stopped
   * transients with a time step too small.
   option reltol=$tolerance vntol=1e-5 trtol=$truncation
-  * The offset goes on the mirror's output device, because the extracted pair keeps no device name.
-  * The mirror's gm is 1.19 to 1.26 times the pair's over the corners, and its source degeneration
-  * (gm*R of 1.12 to 1.27) divides that by 2.12 to 2.27, so 7 mV there is 3.7 to 4.2 mV at the input.
-  alter @n.xdut.xamp.xmnb.nsg13_hv_nmos[delvto] = $offset
   tran 0.2u $stop 0 $step uic
 
   * Settled is the value at the end, held to 1.200 V +-2%; the time counts from the ramp or the dip.
@@ -77,11 +85,14 @@ foreach case $cases
       let settle = ($stop - $start)*1e6
     end
   end
+  let peak = (vecmax(vout) - final)/final*100
   if $case = 1
     echo "lp_us = $&settle"
+    echo "lp_overshoot_pct = $&peak"
   end
   if $case = 2
     echo "fast_us = $&settle"
+    echo "fast_overshoot_pct = $&peak"
   end
   if $case = 3
     echo "offset_pos_us = $&settle"

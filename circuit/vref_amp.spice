@@ -31,6 +31,17 @@ XIDD1 LPD LPD LDC LDC sg13_hv_pmos w=3u l=2u   ; clamp at two VSG below VDD; own
 XIDD2 LDC LDC VDD VDD sg13_hv_pmos w=3u l=2u   ; W/L 1.5 puts the clamp within 60 mV of LPB's at every corner
 XCLPD LPD VDD cap_cmim w=28u l=28u   ; as XCLPB
 
+* POWER-UP PRESET
+* The ramps need IBT, which runs only 10 to 20 us after the supply, so without a preset fast mode
+* started as the low-power amplifier and switched its units in once the start-up was done. PU follows
+* the supply ramp through XPUC and sets both ramps to fast mode until the bias runs, when XPUD (a
+* ramp sink unit) discharges it in a few us. A supply step moves PU too, but only towards fast mode,
+* whose ramps are then already there or which the low-power ramps pull back within a few us.
+XPUC VDD PU cap_cmim w=12u l=12u   ; 0.2 pF, PU near VDD at the end of a 10 us ramp
+XPUD PU SN VSS VSS sg13_hv_nmos w=2u l=4u   ; 100 nA, as XMSN
+XPUB VDD PU LPB VSS sg13_hv_nmos w=1u l=0.5u   ; lifts LPB to a threshold below PU
+XPDA LPD PU VSS VSS sg13_hv_nmos w=1u l=0.5u   ; pulls LPD low
+
 * TAIL SOURCE
 XMBT IBT IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; diode, 100 nA
 XMT1 TAIL IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; six units, 0.6 uA low-power
@@ -188,13 +199,15 @@ XS2 F2 LPB VSS VSS sg13_hv_nmos w=20u l=0.5u
 * Sized with the loop bench in fast mode at the slow corner, with the array's C2 and VB wiring
 * estimated in the core. Those poles move with neither mode nor bias. A larger Rz puts the zero so
 * low that fast mode crosses over near them, so Cc is grown instead.
-XCC VREF CZ cap_cmim w=75u l=75u   ; 8.4 pF
-XRZ CZ OUTB VSS rppd w=1u l=400u   ; 103 kOhm
+XCCA VREF CZ cap_cmim w=37.5u l=75u   ; 8.4 pF in two halves, since one cap_cmim stops at 8 pF
+XCCB VREF CZ cap_cmim w=37.5u l=75u
+XRZ1 CZ RZ1 VSS rppd w=1u l=50u   ; 103 kOhm in eight strips of 50 um
+XRZ2 RZ1 RZ2 VSS rppd w=1u l=50u
+XRZ3 RZ2 RZ3 VSS rppd w=1u l=50u
+XRZ4 RZ3 RZ4 VSS rppd w=1u l=50u
+XRZ5 RZ4 RZ5 VSS rppd w=1u l=50u
+XRZ6 RZ5 RZ6 VSS rppd w=1u l=50u
+XRZ7 RZ6 RZ7 VSS rppd w=1u l=50u
+XRZ8 RZ7 OUTB VSS rppd w=1u l=50u
 
-* WIRE LOADS
-XWOA OUTA VSS cparasitic c=5f
-XWOB OUTB VSS cparasitic c=5f
-XWDA DA VSS cparasitic c=2f
-XWDB DB VSS cparasitic c=2f
-XWV VREF VSS cparasitic c=20f
 .ends vref_amp

@@ -40,15 +40,4 @@ xcpg VDD PG VDD VDD sg13_hv_pmos w=30u l=10u ng=3     ; 0.65 to 0.9 pF over the 
 xcibt VDD IBT VDD VDD sg13_hv_pmos w=16u l=10u ng=2   ; 0.5 to 0.65 pF
 xcibo VDD IBO VDD VDD sg13_hv_pmos w=24u l=10u ng=3   ; 0.75 to 0.95 pF
 
-* WIRE LOADS
-* PG, IBT and IBO run between VDD shields, so their capacitance returns to VDD and they follow a
-* supply step.
-xcw1 KICK VSS cparasitic c=5f
-xcw2 PG VDD cparasitic c=10f
-xcw3 NR VSS cparasitic c=3f
-xcw4 NB VSS cparasitic c=10f
-xcw5 VCAS VSS cparasitic c=20f
-xcw6 IBT VDD cparasitic c=15f
-xcw7 IBO VDD cparasitic c=15f
-
 .ends vref_bias

@@ -1,4 +1,4 @@
-"""Write the extracted core as the schematic simulates it: npn13G2 self-heating off, shorted dummies left out."""
+"""Write an extracted leaf as the schematic simulates it: npn13G2 self-heating off, shorted dummies left out."""
 
 import argparse
 import re
@@ -21,7 +21,7 @@ def shorted(line):
     return len(nets) >= 2 and len({net.upper() for net in nets}) == 1
 
 
-def as_simulated(text):
+def as_simulated(text, npn=True):
     """Joins continuation lines, leaves out shorted dummies, then sets selft=0 on every npn13G2 instance.
     Magic's netlist carries no instance parameter beyond the geometry, so the schematic's selft=0 is
     lost in extraction. A dummy with every terminal on one net carries no current and no charge, as
@@ -36,8 +36,10 @@ def as_simulated(text):
             raise ExtractedError(f"an npn13G2 instance already sets selft: {line}")
         lines[index] = f"{match[1]}{match[2]} selft=0"
         count += 1
-    if not count:
+    if npn and not count:
         raise ExtractedError("the extracted netlist holds no npn13G2 instance")
+    if not npn and count:
+        raise ExtractedError(f"the extracted netlist holds {count} npn13G2 instances, where the cell has none")
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise ExtractedError("the extracted netlist holds no subcircuit")
     return "\n".join(lines) + "\n", count
@@ -47,12 +49,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", help="netlist that signoff extract wrote")
     parser.add_argument("out")
+    parser.add_argument("--without-npn", action="store_true", help="the cell holds no npn13G2, such as the amplifier")
     options = parser.parse_args(argv)
     source = Path(options.extracted)
     try:
         if not source.is_file():
             raise ExtractedError(f"no extracted netlist {source}")
-        text, count = as_simulated(source.read_text())
+        text, count = as_simulated(source.read_text(), npn=not options.without_npn)
     except ExtractedError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

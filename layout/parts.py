@@ -107,11 +107,17 @@ class Kit:
         self.library = library
         self.build = build
         self.cells = {}
-        kit = gdstk.read_gds(KIT_GDS)
-        npn = {cell.name: cell for cell in kit.cells}["npn13G2"]
-        for cell in [npn] + npn.dependencies(True):
-            library.add(cell)
-        self.npn = npn
+        self._npn = None
+
+    @property
+    def npn(self):
+        """The kit's npn13G2 cell, added to the library only when a layout places it."""
+        if self._npn is None:
+            kit = gdstk.read_gds(KIT_GDS)
+            self._npn = {cell.name: cell for cell in kit.cells}["npn13G2"]
+            for cell in [self._npn] + self._npn.dependencies(True):
+                self.library.add(cell)
+        return self._npn
 
     def pcell(self, pcell, **params):
         key = pcell + "".join(f"_{name}{value}" for name, value in sorted(params.items()))

@@ -172,18 +172,37 @@ def test_a_voided_run_fails(tmp_path):
         bench.run("void", folder=tmp_path / "run", deck=deck)
 
 
-def test_missing_core_netlist_fails(tmp_path):
-    with pytest.raises(bench.BenchError, match="no core netlist"):
-        bench.run("dc", folder=tmp_path / "run", core=tmp_path / "vref_core.spice")
+def test_missing_leaf_netlist_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no vref_core netlist"):
+        bench.run("dc", folder=tmp_path / "run", leaves={"vref_core": tmp_path / "vref_core.spice"})
+
+
+def test_unknown_leaf_fails(tmp_path):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(".subckt nokit_cell VDD VSS\n.ends nokit_cell\n")
+    with pytest.raises(bench.BenchError, match="no leaf cell"):
+        bench.with_leaves(tmp_path, {"nokit_cell": netlist})
 
 
 def test_other_core_replaces_the_schematic(tmp_path):
     core = tmp_path / "extracted.spice"
     core.write_text(".subckt vref_core VDD VSS\n.ends vref_core\n")
-    text = bench.with_core(tmp_path, core).read_text()
+    text = bench.with_leaves(tmp_path, {"vref_core": core}).read_text()
     assert f".include {core.resolve()}" in text
     assert ".include vref_core.spice" not in text
     assert f".include {bench.ROOT / 'circuit' / 'vref_amp.spice'}" in text
+
+
+def test_each_drawn_leaf_replaces_its_schematic_alone(tmp_path):
+    amp = tmp_path / "amp.spice"
+    amp.write_text(".subckt vref_amp VDD VSS\n.ends vref_amp\n")
+    bias = tmp_path / "bias.spice"
+    bias.write_text(".subckt vref_bias VDD VSS\n.ends vref_bias\n")
+    text = bench.with_leaves(tmp_path, {"vref_amp": amp, "vref_bias": bias}).read_text()
+    assert f".include {amp.resolve()}" in text and f".include {bias.resolve()}" in text
+    assert ".include vref_amp.spice" not in text and ".include vref_bias.spice" not in text
+    assert f".include {bench.ROOT / 'circuit' / 'vref_core.spice'}" in text
+    assert f".include {bench.ROOT / 'circuit' / 'vref_startup.spice'}" in text
 
 
 def line_response(dip, tau, tau_out, rise, edge=1e-6, dt=2e-9, span=100e-6):
@@ -252,4 +271,4 @@ def test_deck_without_a_core_cannot_take_another(tmp_path):
     deck = tmp_path / "plain.sp"
     deck.write_text("* plain\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
     with pytest.raises(bench.BenchError, match="neither"):
-        bench.run("plain", folder=tmp_path / "run", deck=deck, core=core)
+        bench.run("plain", folder=tmp_path / "run", deck=deck, leaves={"vref_core": core})

@@ -52,3 +52,13 @@ def test_missing_or_garbled_netlist_fails(tmp_path, capsys):
     garbled.write_text("X1 a a 0 0 npn13g2 nx=1\n")
     assert extracted.main([str(garbled), str(tmp_path / "out.spice")]) == 1
     assert "no subcircuit" in capsys.readouterr().err
+
+
+def test_cell_without_npn_passes_when_told():
+    text, count = extracted.as_simulated(".subckt amp a b\nX1 a b 0 0 sg13_hv_nmos w=1u l=1u\n.ends\n", npn=False)
+    assert count == 0 and "X1 a b 0 0 sg13_hv_nmos" in text
+
+
+def test_npn_in_a_cell_without_npn_fails():
+    with pytest.raises(extracted.ExtractedError, match="has none"):
+        extracted.as_simulated(".subckt amp a\nX1 a a 0 0 npn13g2 nx=1\n.ends\n", npn=False)

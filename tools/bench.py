@@ -10,6 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vref.limits.toml"
+LEAVES = ("vref_core", "vref_amp", "vref_bias", "vref_startup")
+# Drawn leaves, each simulated from its extraction as make extracted writes it
+DRAWN = {cell: ROOT / "build" / "layout" / f"{cell}.extracted.spice" for cell in ("vref_core", "vref_amp", "vref_bias")}
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 MODES = {"lp": "1", "fast": "0"}
@@ -72,36 +75,45 @@ def ngspice(folder, label, deck="run.sp", osdi=None, timeout=1800):
     return log
 
 
-def with_core(folder, core):
-    """Writes a copy of the whole reference that includes another netlist of vref_core, such as the
-    extracted one, and returns its path."""
-    core = Path(core).resolve()
-    if not core.is_file():
-        raise BenchError(f"no core netlist {core}")
-    text, count = re.subn(r"(?m)^\.include vref_core\.spice$", f".include {core}",
-                          (ROOT / "circuit" / "vref.spice").read_text())
-    if count != 1:
-        raise BenchError("circuit/vref.spice does not include vref_core.spice once")
+def leaf_paths(leaves):
+    """Checks that each drawn leaf's netlist exists and returns them resolved, by cell."""
+    resolved = {}
+    for cell, path in (leaves or {}).items():
+        path = Path(path).resolve()
+        if cell not in LEAVES:
+            raise BenchError(f"no leaf cell {cell}; the leaves are {', '.join(LEAVES)}")
+        if not path.is_file():
+            raise BenchError(f"no {cell} netlist {path}")
+        resolved[cell] = path
+    return resolved
+
+
+def with_leaves(folder, leaves):
+    """Writes a copy of the whole reference that includes other netlists of its leaves, such as the
+    extracted ones, and returns its path."""
+    text = (ROOT / "circuit" / "vref.spice").read_text()
+    for cell, path in leaf_paths(leaves).items():
+        text, count = re.subn(rf"(?m)^\.include {cell}\.spice$", f".include {path}", text)
+        if count != 1:
+            raise BenchError(f"circuit/vref.spice does not include {cell}.spice once")
     text = re.sub(r"(?m)^\.include (?!/)(\S+)$", lambda match: f".include {ROOT / 'circuit' / match[1]}", text)
     path = folder / "vref.spice"
     path.write_text(text)
     return path
 
 
-def command(bench, corner_name="tt", temp=None, vdd=None, folder=None, passives=None, core=None):
+def command(bench, corner_name="tt", temp=None, vdd=None, folder=None, passives=None, leaves=None):
     """Runs a command bench, such as bench/model.py, with the settings that signoff gives it."""
     script = ROOT / "bench" / f"{bench}.py"
     label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, passives) if part is not None)
-    label += "-extracted" if core else ""
+    label += "-extracted" if leaves else ""
     folder = Path(folder or ROOT / "build" / "bench" / label)
     folder.mkdir(parents=True, exist_ok=True)
     supply = corner(corner_name)["vdd"] if vdd is None else vdd
     (folder / "header.spice").write_text("\n".join([f"* {label}", *header(corner(corner_name), temp, passives),
                                                      f".param vdd={supply}"]) + "\n")
-    if core and not Path(core).is_file():
-        raise BenchError(f"no core netlist {core}")
-    cells = [Path(core).resolve() if core else ROOT / "circuit" / "vref_core.spice"]
-    cells += [ROOT / "circuit" / f"{cell}.spice" for cell in ("vref_amp", "vref_bias", "vref_startup")]
+    drawn = leaf_paths(leaves)
+    cells = [drawn.get(cell, ROOT / "circuit" / f"{cell}.spice") for cell in LEAVES]
     (folder / "cells.spice").write_text("".join(f".include {cell}\n" for cell in cells))
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD=str(supply), SIGNOFF_CORNER=corner_name)
@@ -119,16 +131,16 @@ def command(bench, corner_name="tt", temp=None, vdd=None, folder=None, passives=
     return figures
 
 
-def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, deck=None, passives=None, core=None):
+def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, deck=None, passives=None, leaves=None):
     if deck is None and (ROOT / "bench" / f"{bench}.py").is_file():
         if mode:
             raise BenchError(f"{bench} runs both modes itself")
-        return command(bench, corner_name, temp, vdd, folder, passives, core)
+        return command(bench, corner_name, temp, vdd, folder, passives, leaves)
     deck = Path(deck or ROOT / "bench" / f"{bench}.sp")
     if not deck.exists():
         raise BenchError(f"no bench deck {deck}")
     label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, mode, passives) if part is not None)
-    label += "-extracted" if core else ""
+    label += "-extracted" if leaves else ""
     folder = Path(folder or ROOT / "build" / "bench" / label)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -137,14 +149,16 @@ def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, de
         text += [".control", f"set bench_modes = ( {MODES[mode]} )", ".endc"]
     # The last .param wins, so the corner's supply follows the deck's own default.
     body = re.sub(r"(?im)^\.end\s*$", "", deck.read_text().split("\n", 1)[1])
-    if core:
-        if not Path(core).is_file():
-            raise BenchError(f"no core netlist {core}")
-        body, whole = re.subn(r"(?m)^\.include circuit/vref\.spice$", lambda _: f".include {with_core(folder, core)}", body)
-        body, alone = re.subn(r"(?m)^\.include circuit/vref_core\.spice$", f".include {Path(core).resolve()}", body)
-        if whole + alone != 1:
-            raise BenchError(f"{deck.name} includes neither circuit/vref.spice nor circuit/vref_core.spice once, "
-                             "so it cannot take another core")
+    if leaves:
+        drawn = leaf_paths(leaves)
+        body, whole = re.subn(r"(?m)^\.include circuit/vref\.spice$", lambda _: f".include {with_leaves(folder, drawn)}", body)
+        alone = 0
+        for cell, path in drawn.items():
+            body, count = re.subn(rf"(?m)^\.include circuit/{cell}\.spice$", f".include {path}", body)
+            alone += count
+        if whole + alone == 0:
+            raise BenchError(f"{deck.name} includes neither circuit/vref.spice nor a drawn leaf, so it cannot take "
+                             "another netlist")
     supply = corner(corner_name)["vdd"] if vdd is None else vdd
     (folder / "run.sp").write_text("\n".join(text) + "\n" + body + f"\n.param vdd={supply}\n.end\n")
 
@@ -170,12 +184,20 @@ def main(argv=None):
     parser.add_argument("--mode", choices=sorted(MODES))
     parser.add_argument("--passives", choices=("typ", "bcs", "wcs"), help="res, cap and hbt corner instead of the corner's own")
     parser.add_argument("--core", help="netlist of vref_core to simulate instead of the schematic, such as "
-                        "build/extracted/vref_core.spice")
+                        "build/layout/vref_core.extracted.spice")
+    parser.add_argument("--leaf", action="append", default=[], metavar="CELL=NETLIST",
+                        help="netlist of another leaf to simulate instead of its schematic, such as "
+                        "vref_amp=build/layout/vref_amp.extracted.spice")
     parser.add_argument("--plain", action="store_true", help="print name = value, without the bench name")
     options = parser.parse_args(argv)
+    leaves = dict(item.split("=", 1) for item in options.leaf if "=" in item)
+    if len(leaves) != len(options.leaf):
+        parser.error("--leaf takes CELL=NETLIST")
+    if options.core:
+        leaves["vref_core"] = options.core
     try:
         figures = run(options.bench, options.corner, options.temp, options.vdd, options.mode,
-                      passives=options.passives, core=options.core)
+                      passives=options.passives, leaves=leaves)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

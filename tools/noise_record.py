@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
-from bench import ROOT, BenchError, ngspice, run
+from bench import DRAWN, ROOT, BenchError, ngspice, run
 
 sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
@@ -116,7 +116,7 @@ def main(argv=None):
         folder = options.model_run.resolve()
         if not (folder / "model.json").is_file():
             folder = OUT / "tt"
-            run("model", "tt", folder=folder, core=options.core)
+            run("model", "tt", folder=folder, leaves=dict(DRAWN, vref_core=options.core))
         params = model_params(folder)
         code = int(json.loads((folder / "model.json").read_text())["code"])
         osdi = folder / "vref.osdi"

@@ -1,4 +1,4 @@
-"""Draw the datasheet's curves from ngspice runs of the whole reference with the extracted core at the
+"""Draw the datasheet's curves from ngspice runs of the whole reference with the extracted leaves at the
 typical corner."""
 
 import argparse
@@ -10,10 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from bench import ROOT, BenchError, corner, run
+from bench import DRAWN, ROOT, BenchError, corner, run
 
 OUT = ROOT / "doc" / "img"
-CORE = ROOT / "build" / "layout" / "vref_core.extracted.spice"
 MODES = ((1, "low-power"), (0, "fast"))
 LARGEST_PNG = 60_000
 
@@ -35,7 +34,7 @@ def running(vref, what):
 
 def typical(text):
     entry = corner("tt")
-    return f"{text}\n{entry['name']}, {entry['vdd']} V, {entry['temp']} C, extracted core"
+    return f"{text}\n{entry['name']}, {entry['vdd']} V, {entry['temp']} C, extracted leaves"
 
 
 def axes_for(title):
@@ -57,7 +56,7 @@ def save(figure, name):
 
 def vref_temperature(folder):
     entry = corner("tt")
-    figure, axes = axes_for(f"VREF against temperature by trim code\n{entry['name']}, {entry['vdd']} V, extracted core")
+    figure, axes = axes_for(f"VREF against temperature by trim code\n{entry['name']}, {entry['vdd']} V, extracted leaves")
     for code in (0, 4, 8, 12, 15):
         cold, hot = columns(folder / f"vref_cold_{code}"), columns(folder / f"vref_hot_{code}")
         temperature = np.concatenate([cold[::-1, 0], hot[1:, 0]])
@@ -124,7 +123,7 @@ def mode_step(folder):
 def line_step(folder):
     entry = corner("tt")
     figure, axes = axes_for(f"Supply step 2.7 to 3.6 V and back, 1 us edges, 10 pF\n"
-                            f"{entry['name']}, {entry['temp']} C, extracted core")
+                            f"{entry['name']}, {entry['temp']} C, extracted leaves")
     supply = axes.twinx()
     for mode, name in MODES:
         data = columns(folder / f"line_{mode}")
@@ -164,7 +163,7 @@ def main(argv=None):
         for name in options.plots or PLOTS:
             deck, draw = PLOTS[name]
             folder = ROOT / "build" / "plot" / deck
-            run(f"plot-{deck}", folder=folder, deck=ROOT / "bench" / "plot" / f"{deck}.sp", core=CORE)
+            run(f"plot-{deck}", folder=folder, deck=ROOT / "bench" / "plot" / f"{deck}.sp", leaves=DRAWN)
             save(draw(folder), name)
             print(f"wrote {(OUT / name).relative_to(ROOT)}.png")
     except BenchError as error:

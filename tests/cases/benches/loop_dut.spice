@@ -25,11 +25,6 @@ RIBO IBO VSS 1meg
 RKICK KICK VSS 1meg
 .ends vref_bias
 .subckt vref_startup VDD VSS KICK VREF OUTB SENSE
-XKICKB VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
-XKICKO VDD VSS VSS VSS sg13_hv_nmos w=0.5u l=1u
-XKICKV VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
-XTHR VDD VSS VSS VSS sg13_hv_nmos w=0.5u l=1u
-XSTAT VDD VSS VSS VSS sg13_hv_nmos w=0.5u l=1u
-XREFA VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
-XVU VSS VDD VDD VDD sg13_hv_pmos w=0.5u l=1u
+RRUN RUN VDD 1meg
+RENABLE ENABLE VSS 1meg
 .ends vref_startup

@@ -4,5 +4,5 @@
 .subckt vref VDD VSS VREF LP TRIM3 TRIM2 TRIM1 TRIM0
 BOUT VREF VSS V = 1.2*(1 - exp(-max(time - 10u, 0)/(5u + 15u*u(v(LP) - 1.5))))
 XSTART VDD VSS stub_start
-XAMP VDD VSS stub_amp
+XAMP VDD VSS OUTA stub_amp
 .ends vref
