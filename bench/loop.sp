@@ -48,12 +48,22 @@ IINJC 0 VOC dc 0 ac 1
 + v(xcurrent.outa)=0.49 v(xcurrent.outb)=0.54 v(xcurrent.ibt)={vdd-0.75} v(xcurrent.ibo)={vdd-0.75}
 + v(xcurrent.sense)={vdd-0.95} v(xcurrent.xbias.pg)={vdd-0.62} v(xcurrent.kick)=0.5 v(xcurrent.xbias.nb)=0.5
 + v(xcurrent.xbias.vx)=1.4 v(xcurrent.xbias.vy)=0.61
++ v(xvoltage.xamp.lpb)={1.3*(1-lp)} v(xvoltage.xamp.lpd)={vdd-1.4*(1-lp)} v(xvoltage.xamp.pu)=0 v(xvoltage.xamp.sn)=0.55
++ v(xvoltage.xstart.run)={vdd} v(xvoltage.xstart.enable)=0 v(xvoltage.xstart.kickn)={vdd} v(xvoltage.xstart.lowv)=0
++ v(xvoltage.xstart.ref)=0.45 v(xvoltage.xstart.refa)={0.43*vdd+0.7}
++ v(xcurrent.xamp.lpb)={1.3*(1-lp)} v(xcurrent.xamp.lpd)={vdd-1.4*(1-lp)} v(xcurrent.xamp.pu)=0 v(xcurrent.xamp.sn)=0.55
++ v(xcurrent.xstart.run)={vdd} v(xcurrent.xstart.enable)=0 v(xcurrent.xstart.kickn)={vdd} v(xcurrent.xstart.lowv)=0
++ v(xcurrent.xstart.ref)=0.45 v(xcurrent.xstart.refa)={0.43*vdd+0.7}
 
 .control
 set modes = ( 1 0 )
 if $?bench_modes
   set modes = ( $bench_modes )
 end
+* Where the operating point does not converge from the guess, ngspice holds the supply and runs a
+* transient from it; 300 us lets that settle into the running reference (10 us, the default, left
+* VREF 20 to 30 mV high at the slow corner with 3.6 V), and the check below voids any other state.
+optran 1 1 1 100n 300u 0
 foreach mode $modes
   alterparam lp = $mode
   reset

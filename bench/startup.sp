@@ -9,6 +9,10 @@
 .param ioffset=0
 IOFFSET 0 xdut.outa dc {ioffset}
 
+* CASE
+.param only_case=0
+VONLY ONLY 0 dc {only_case}
+
 .control
 * Cases 1 and 2 are the rows' 10 us ramps in low-power and fast mode. Cases 3 to 6 are low-power cases
 * that the start-up must also survive: an input offset of either sign, a 10 ms ramp, and a dip to 0.5 V
@@ -21,9 +25,13 @@ if $?bench_modes
     set cases = ( 1 3 4 5 6 )
   end
 end
-* A block's own configuration runs the case of its row alone.
+* A block's own configuration runs the case of its row alone, and so does a row with only_case.
 if $?bench_cases
   set cases = ( $bench_cases )
+end
+let only = @vonly[dc]
+if only gt 0
+  set cases = ( $&only )
 end
 foreach case $cases
   set offset = 0
@@ -85,7 +93,7 @@ foreach case $cases
       let settle = ($stop - $start)*1e6
     end
   end
-  let peak = (vecmax(vout) - final)/final*100
+  let peak = (vecmax(vout) - final)/1.2*100
   if $case = 1
     echo "lp_us = $&settle"
     echo "lp_overshoot_pct = $&peak"

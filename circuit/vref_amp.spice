@@ -3,33 +3,37 @@
 * MODE
 * LPB is high and LPD low in fast mode. They switch the extra units of every stage at their sources
 * while the bias currents stay put, so no gate node moves on a mode change. Both come from
-* current-starved inverters at 100 nA into 1.2 pF, so their edges are linear ramps of equal slope
+* current-starved inverters at 100 nA into 2.4 pF, so their edges are linear ramps of equal slope
 * that the loop can follow, and two diodes clamp each a little past the switch threshold, so that
 * the nMOS and pMOS switches turn on and off together. LPB's cap returns to VSS and LPD's to VDD, so
 * that each holds its switches off through a supply step in low-power mode.
+* The step grows with any skew between the two ramps, in either order (a skew of 15% of a ramp took
+* it from 10 to 27 mV at the fast corner with 1.2 pF), and the ramp sources' mismatch sets that skew.
+* The ramps are therefore twice as slow, which left 20 mV for the same skew, and the sources have
+* four times the gate area of a tail unit, which halves their mismatch.
 * Each switch turns off once its ramp has crossed from the clamp to the switch threshold. XIDD1 has
 * its own well, since in the VDD well its body effect stretched that distance at the slow corner and
 * the pMOS units turned off 2.7 us after the nMOS units.
 XMSP SN IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; 100 nA, as a tail unit
-XMSN SN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; diode for the ramp sinks
+XMSN SN SN VSS VSS sg13_hv_nmos w=4u l=8u   ; diode for the ramp sinks
 XIFP LPF LP VDD VDD sg13_hv_pmos w=1u l=0.5u
 XIFN LPF LP VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
 XILP LPB LP SBP VDD sg13_hv_pmos w=1u l=0.5u
-XILCP SBP IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; 100 nA
+XILCP SBP IBT VDD VDD sg13_hv_pmos w=4u l=8u   ; 100 nA
 XILN LPB LP SBN VSS sg13_hv_nmos w=0.5u l=0.5u
-XILCN SBN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; 100 nA
+XILCN SBN SN VSS VSS sg13_hv_nmos w=4u l=8u   ; 100 nA
 XILD1 LPB LPB LBC VSS sg13_hv_nmos w=2u l=4u   ; clamp at two VGS
 XILD2 LBC LBC VSS VSS sg13_hv_nmos w=2u l=4u
-XCLPB LPB VSS cap_cmim w=28u l=28u   ; 1.2 pF, about 0.08 V/us
+XCLPB LPB VSS cap_cmim w=40u l=40u   ; 2.4 pF, about 0.04 V/us
 
 XIDP LPD LPF SDP VDD sg13_hv_pmos w=1u l=0.5u
-XIDCP SDP IBT VDD VDD sg13_hv_pmos w=2u l=4u   ; 100 nA
+XIDCP SDP IBT VDD VDD sg13_hv_pmos w=4u l=8u   ; 100 nA
 XIDN LPD LPF SDN VSS sg13_hv_nmos w=0.5u l=0.5u
-XIDCN SDN SN VSS VSS sg13_hv_nmos w=2u l=4u   ; 100 nA
+XIDCN SDN SN VSS VSS sg13_hv_nmos w=4u l=8u   ; 100 nA
 XIDD1 LPD LPD LDC LDC sg13_hv_pmos w=3u l=2u   ; clamp at two VSG below VDD; own well, so no body effect
 XIDD2 LDC LDC VDD VDD sg13_hv_pmos w=3u l=2u   ; W/L 1.5 puts the clamp within 60 mV of LPB's at every corner
-XCLPD LPD VDD cap_cmim w=28u l=28u   ; as XCLPB
+XCLPD LPD VDD cap_cmim w=40u l=40u   ; as XCLPB
 
 * POWER-UP PRESET
 * The ramps need IBT, which runs only 10 to 20 us after the supply, so without a preset fast mode
@@ -38,7 +42,7 @@ XCLPD LPD VDD cap_cmim w=28u l=28u   ; as XCLPB
 * ramp sink unit) discharges it in a few us. A supply step moves PU too, but only towards fast mode,
 * whose ramps are then already there or which the low-power ramps pull back within a few us.
 XPUC VDD PU cap_cmim w=12u l=12u   ; 0.2 pF, PU near VDD at the end of a 10 us ramp
-XPUD PU SN VSS VSS sg13_hv_nmos w=2u l=4u   ; 100 nA, as XMSN
+XPUD PU SN VSS VSS sg13_hv_nmos w=4u l=8u   ; 100 nA, as XMSN
 XPUB VDD PU LPB VSS sg13_hv_nmos w=1u l=0.5u   ; lifts LPB to a threshold below PU
 XPDA LPD PU VSS VSS sg13_hv_nmos w=1u l=0.5u   ; pulls LPD low
 

@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work against the specification and the locked limits (findings 1
-to 8), and again after the first landing, with short runs on the landed circuit (findings 9 to 16).
+to 8), again after the first landing, with short runs on the landed circuit (findings 9 to 16), and a
+third time for the whole IP drawn and the chopped fast mode (findings 17 to 28). Findings 18 to 21
+concern the chopped fast mode and 22 to 25 the core's rework for the assembly of the whole IP; neither
+is built yet, so they have no row below and stand in ``signoff/pending`` with the top cell.
 The design work added two cases of its own, start-up under amplifier offset (D1) and the stretch
 noise at the fast corner (D2). Each is kept below with the run or test that covers it. Figures of
 findings 1 to 8 and D1 come from the schematic of the whole reference, and figures of findings 9 to
@@ -171,6 +174,50 @@ findings 1 to 8 and D1 come from the schematic of the whole reference, and figur
      - minor
      - A missing ngspice now fails each bench test with a clear message.
      - ``tests/test_benches.py``, which also checks that a missing simulator fails a run.
+   * - 17
+     - Benches summed the kick current from named start-up devices and forced the start-up's offset
+       with ``alter`` on the amplifier's mirror device. Extraction renumbers devices, so every such
+       run fails once those blocks are drawn, and the Miller cap fault patched a schematic that is
+       no longer simulated.
+     - blocking
+     - The operating-point benches judge the start-up from its labelled nets ENABLE (below 10% of
+       VDD) and RUN (above 90%). The offset cases force 50 nA into or out of OUTA, a port. The
+       amplifier's fault rebuilds its layout and extraction (``build = "make layout extracted"``).
+     - ``tests/test_probes.py``, which fails on any ``@`` probe of a deck that signoff or the
+       model and curve tools run whose device is missing from an extracted leaf, with known-answer
+       cases; the fault ``amp_miller_cap_size`` on the extracted amplifier.
+   * - 26
+     - Fast-mode start-up at the slow corner took 39.1 us nominal and 37 to 46 us over 20 mismatch
+       samples. The mode ramps waited for IBT, so fast mode started as the low-power amplifier, and
+       the VREF kick ran until RUN, taking VREF 13% over.
+     - serious
+     - The amplifier presets both ramps to fast mode while the supply ramps, until the bias runs
+       (note on the power-up preset). FILL_26
+     - own rows ``startup_fast_mismatch`` (20 samples at slow, the fast-mode case alone),
+       ``startup_overshoot_lp`` and ``startup_overshoot_fast`` at every corner, and the locked
+       ``startup_fast``.
+   * - 27
+     - The mode step exceeded 12 mV on 12 of 20 mismatch samples at fast and 10 of 20 at slow (up to
+       31 mV), because mismatch moves the pMOS fast units against the mirror's.
+     - serious
+     - A skew either way raises the step, so no designed order helps (note on the mode step's
+       skew). The ramps are twice as slow and their sources have four times the area. FILL_27
+     - own row ``mode_step_mismatch`` (10 samples at slow and fast) beside ``mode_step``.
+   * - 28
+     - The supply step exceeded 24 mV on 4 of 20 mismatch samples at slow (up to 27.3 mV).
+     - minor
+     - FILL_28
+     - own row ``line_dip_mismatch`` (10 samples at slow and fast) beside ``line_dip``.
+   * - C1
+     - The loop bench gave no figure at slow, -40 C, 3.6 V and at slow with bcs passives, because
+       its operating point fell back to ngspice's 10 us transient and ended off the running
+       reference or at a kicking point.
+     - minor
+     - The loop bench guesses the amplifier's mode ramps and the start-up's nets too, and where the
+       operating point still does not converge, ngspice's transient operating point runs 300 us
+       from that guess with the supply held. FILL_C1
+     - ``doc/crossings.md``; ``tests/test_benches.py`` checks that a transient operating point
+       passes only in a deck that sets it.
    * - D1
      - With the core off, the amplifier sees only its own offset. An offset that raises OUTB lets the
        output nMOS sink tens of uA, so a kick of a few uA on VREF alone leaves VREF at 0 V on about
@@ -178,9 +225,10 @@ findings 1 to 8 and D1 come from the schematic of the whole reference, and figur
      - blocking
      - The start-up senses core current through a cascoded npn13G2 unit beside Q1 (SENSE), and until
        it flows it pulls OUTB low as well as lifting VREF and the bias.
-     - startup bench cases with +7 mV and -7 mV forced on the amplifier's degenerated mirror, 3.7
-       to 4.2 mV at the input (rows ``startup_offset_pos`` and ``startup_offset_neg`` of our own
-       configuration; 3 mV gave the same input offset before the degeneration of D2).
+     - startup bench cases with 50 nA forced into and out of OUTA, which moves VREF as far as 4.8 to
+       10.5 mV at the pair's input would (rows ``startup_offset_pos`` and ``startup_offset_neg`` of
+       our own configuration). The offset went on the mirror's device before, as 3.7 to 4.2 mV at
+       the input, until finding 17.
    * - D2
      - The stretch rows (15 uVrms) were missed at the fast corner, 17.0 uVrms in low-power mode and
        15.4 uVrms in fast mode (extracted core, CI run). Each device's spectrum, integrated from 0.1

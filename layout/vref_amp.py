@@ -5,11 +5,12 @@ import re
 
 import gdstk
 
-from parts import (METAL, PSD, ROOT, Channel, Drawing, Kit, Mos, Tap, draw_mos_row, draw_resistors, microns, oriented,
-                   read_netlist, resistor_chain, shapes, snap)
+from parts import (DROP_PITCH, METAL, NWELL, PSD, ROOT, TRACK_PITCH, Channel, Drawing, Kit, Mos, Tap, draw_mos_row,
+                   draw_resistors, microns, read_netlist, resistor_chain, shapes, snap)
 
 PORTS = ["VDD", "VSS", "LP", "TAIL", "OUTA", "OUTB", "VREF", "IBT", "IBO"]
 INNER = ["LPB", "LPD", "SN", "CZ", "DA", "DB"]
+SUPPLIES = ("VDD", "VSS")
 
 # LAYERS
 VIA4 = (66, 0)
@@ -19,7 +20,9 @@ TOPMETAL1 = (126, 0)
 BOUNDARY = (189, 0)
 
 # PLACEMENT
-RISER_PITCH = 0.5
+LANE_PITCH = 0.5
+QUIET_LANE = 3.0      # lane of the guarded and quiet nets, a shield lane on each side
+SIDE_PITCH = 1.0      # lanes of the other nets at the right edge
 TIE_SPAN = 26.0       # um of devices between two substrate or well ties
 WELL_GAP = 5.0        # between wells of different nets: NW.b1 and the derived nBuLay's NBL.c
 MODE_FINGER = 4.0
@@ -64,7 +67,8 @@ def read_groups(devices):
         diode = take([device for device in mos if device["nodes"][0] == device["nodes"][1] == gate])
         on = take([device for device in units if device["nodes"][2] == device["nodes"][3]])
         fast = take([device for device in units if device not in on])
-        return {"diode": diode, "on": on, "fast": fast, "switches": switches({d["nodes"][2] for d in fast})}
+        return {"gate": gate, "diode": diode, "on": on, "fast": fast,
+                "switches": switches({d["nodes"][2] for d in fast})}
 
     tail = source("TAIL")
     load = source("VREF")
@@ -105,7 +109,8 @@ def read_groups(devices):
     plates = {node for device in miller for node in device["nodes"][:2]} - {"VREF"}
     if len(plates) != 1:
         raise SystemExit(f"error: the Miller caps join VREF to {sorted(plates)}, not to one node")
-    chain = resistor_chain(devices, "rppd", plates.pop(), "OUTB")
+    plate = plates.pop()
+    chain = resistor_chain(devices, "rppd", plate, "OUTB")
     used.extend(chain)
     mode_caps = take([device for device in caps if device not in used])
     resistors = take([device for device in devices if device["model"] in ("rppd", "rhigh") and device not in used])
@@ -116,7 +121,8 @@ def read_groups(devices):
     if missing:
         raise SystemExit(f"error: no place in the layout for {' '.join(missing)}")
     return {"tail": tail, "load": load, "mirror": sides, "mirror_switches": mirror_switches, "stage": stage,
-            "chain": chain, "miller": miller, "mode_caps": mode_caps, "resistors": resistors, "mode": mode}
+            "plate": plate, "chain": chain, "miller": miller, "mode_caps": mode_caps, "resistors": resistors,
+            "mode": mode}
 
 
 # ITEMS
@@ -170,21 +176,150 @@ class Mim:
         return {}
 
 
-class EdgeChannel(Channel):
-    """A channel whose tracks may also reach points where nothing drops, such as the cell's edge."""
+class Band(Channel):
+    """Metal3 tracks fed by Metal4 drops, as parts.Channel, with more kinds of net. A guarded net runs
+    at the foot of the band between two tracks of its shield net, gap tracks away. Quiet nets run at
+    the top with a track of the screen net, or an empty track, on each side. A net may also join a lane
+    or reach the cell's edge where nothing drops."""
 
-    def __init__(self, name, y_bottom):
-        super().__init__(name, y_bottom)
+    def __init__(self, name, y_bottom, quiet=(), guarded=None, gap=0, screen=None):
+        super().__init__(name, y_bottom, quiet)
+        self.guarded = dict(guarded or {})
+        shields = set(self.guarded.values())
+        if len(shields) > 1:
+            raise SystemExit(f"error: {name} shields its nets with {sorted(shields)}, not one net")
+        self.shield = shields.pop() if shields else None
+        self.gap = gap
+        self.screen = screen
+        self.joins = []
         self.reach = []
 
-    def assign(self):
-        pins = self.pins
-        self.pins = pins + [(net, snap(x), None) for net, x in self.reach]
-        super().assign()
-        self.pins = pins
-
     def nets(self):
-        return {pin[0] for pin in self.pins}
+        """The nets with a track of their own, which takes no shield."""
+        return {pin[0] for pin in self.pins} - {self.shield}
+
+    def screened(self):
+        """Whether screen tracks flank the quiet nets: only where other nets share the band."""
+        nets = self.nets()
+        return bool(self.screen and nets & set(self.quiet)
+                    and nets - set(self.quiet) - set(self.guarded) - {self.screen})
+
+    def rank(self, net):
+        """Order of the net's track: guarded at the foot, then the others, quiet at the top."""
+        if net in self.guarded:
+            return (0, list(self.guarded).index(net))
+        if net in self.quiet:
+            return (2, self.quiet.index(net))
+        return (1, 0)
+
+    def assign(self):
+        spans = {}
+        for net, x in [(pin[0], pin[1]) for pin in self.pins] + self.joins + [(net, snap(x)) for net, x in self.reach]:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        self.tracks, self.lines = {}, []
+
+        def around(nets, extra):
+            points = [spans[net] for net in nets + [extra] if net in spans]
+            return min(low for low, _ in points), max(high for _, high in points)
+
+        # Guarded nets and their shields at the foot
+        guarded = [net for net in self.guarded if net in spans]
+        step = 2 * (self.gap + 1)
+        if guarded:
+            for index in range(0, step * len(guarded) + 1, step):
+                self.lines.append((self.shield, index, *around(guarded, self.shield)))
+            for number, net in enumerate(guarded):
+                self.tracks[net] = step * number + self.gap + 1
+                self.lines.append((net, self.tracks[net], *spans[net]))
+        base = step * len(guarded) + 1 if guarded else 0
+
+        # Other nets packed on the tracks above
+        ends = []
+        pinned = {pin[0] for pin in self.pins} | {net for net, _ in self.reach}
+        others = [net for net in spans if net not in self.quiet and net not in self.guarded and net != self.shield
+                  and (net != self.screen or net in pinned)]
+        for net in sorted(others, key=lambda net: spans[net][0]):
+            low, high = spans[net]
+            for index, end in enumerate(ends):
+                if end + TRACK_PITCH < low:
+                    ends[index] = high
+                    break
+            else:
+                index = len(ends)
+                ends.append(high)
+            self.tracks[net] = base + index
+            self.lines.append((net, base + index, low, high))
+
+        # Quiet nets at the top, each between two screen or empty tracks
+        quiet = [net for net in self.quiet if net in spans]
+        top = base + len(ends)
+        for number, net in enumerate(quiet):
+            self.tracks[net] = top + 1 + 2 * number
+            self.lines.append((net, self.tracks[net], *spans[net]))
+        screened = self.screened()
+        if screened:
+            for number in range(len(quiet) + 1):
+                self.lines.append((self.screen, top + 2 * number, *around(quiet, self.screen)))
+        self.count = top + 2 * len(quiet) + (1 if screened else 0)
+        self.height = (self.count + 1) * TRACK_PITCH
+        self.spans = spans
+
+    def line_y(self, index):
+        return snap(self.y_bottom + (index + 1) * TRACK_PITCH)
+
+    def line_ys(self, net, x=None):
+        """The y of every line of the net, or of those that reach x."""
+        return [self.line_y(index) for other, index, low, high in self.lines
+                if other == net and (x is None or low - 0.2 < x < high + 0.2)]
+
+    def shield_ys(self):
+        return self.line_ys(self.shield)
+
+    def draw(self, drawing):
+        columns = sorted([(pin[0], pin[1]) for pin in self.pins] + self.joins, key=lambda pin: pin[1])
+        for first, second in zip(columns, columns[1:]):
+            if second[1] - first[1] < DROP_PITCH - 1e-6 and first != second:
+                raise SystemExit(f"error: {self.name} drops of {first[0]} and {second[0]} at x {first[1]} "
+                                 f"and {second[1]} are too close")
+        for net, index, low, high in self.lines:
+            middle, half = (low + high) / 2, max((high - low) / 2 + 0.15, 0.4)
+            drawing.hline(3, middle - half, middle + half, self.line_y(index))
+
+        # A drop ends on the line of its net farthest from its pin, with a via on each of its lines.
+        for net, x, y in self.pins + [(net, x, None) for net, x in self.joins]:
+            ends = self.line_ys(net, x)
+            for end in ends:
+                drawing.via(3, x, end)
+            if y is None:
+                continue
+            far = max(ends) if y < min(ends) else min(ends)
+            drawing.vline(4, x, min(y, far) - 0.15, max(y, far) + 0.15)
+            for other, index, low, high in self.lines:
+                track = self.line_y(index)
+                if net not in self.guarded and net != self.shield and other in self.guarded \
+                        and min(y, far) < track < max(y, far) and low - 0.3 < x < high + 0.3:
+                    raise SystemExit(f"error: in {self.name} the drop of {net} at x {x} crosses guarded {other}")
+
+
+class Split:
+    """A row's pins on the given nets go to the band above the row and the others to the band below;
+    a pin of the upper band's shield net above the row's foot, a tie or a dummy gate, goes to both."""
+
+    def __init__(self, lower, upper, nets, foot):
+        self.lower, self.upper, self.nets, self.foot = lower, upper, set(nets), foot
+
+    @property
+    def pins(self):
+        return self.lower.pins + self.upper.pins
+
+    def pin(self, net, x, y):
+        if net in self.nets:
+            self.upper.pin(net, x, y)
+            return
+        self.lower.pin(net, x, y)
+        if net == self.upper.shield and y > self.foot:
+            self.upper.pin(net, x, y)
 
 
 # ARRAYS
@@ -284,10 +419,12 @@ def stage_row(kit, groups):
     return row
 
 
-def mode_row(kit, devices):
-    """Every other MOS by kind, each pMOS bulk in a well of its own."""
+def mode_row(kit, devices, first=()):
+    """Every other MOS by kind, each pMOS bulk in a well of its own, those gated by the nets first at
+    the left end of their well."""
     row = []
-    pmos = [device for device in devices if device["model"] == "sg13_hv_pmos"]
+    pmos = sorted((device for device in devices if device["model"] == "sg13_hv_pmos"),
+                  key=lambda device: device["nodes"][1] not in first)
     for bulk in sorted({device["nodes"][3] for device in pmos}, key=lambda net: net != "VDD"):
         items = [make(kit, device, MODE_FINGER) for device in pmos if device["nodes"][3] == bulk]
         items = with_ties(items, lambda: Tap(kit, "ntap1", bulk))
@@ -327,9 +464,37 @@ def draw_strips(drawing, kit, strips, x, y, channels):
     return right + 1.0 + tie.x2
 
 
-def draw_passives(drawing, kit, groups, x, y, channels):
+def along(chain, start):
+    """(device, bottom net, top net) along a chain from node start, which is on the bottom, alternating."""
+    result, node, bottom = [], start, True
+    for device in chain:
+        a, b = device["nodes"][:2]
+        far = b if a == node else a
+        result.append((device, node, far) if bottom else (device, far, node))
+        node, bottom = far, not bottom
+    return result
+
+
+def draw_passives(drawing, kit, groups, x, y, channels, lanes):
+    """The passive band from x, with room for lanes after the resistors; returns the right end, the
+    top and the lanes' x."""
     lower = channels[1]
     sides = groups["mirror"]
+
+    # Nulling resistor from OUTB at the left, both its ends on the lower channel with the Miller caps
+    units = along(groups["chain"][::-1], "OUTB")
+    if units[-1][1] != groups["plate"]:
+        raise SystemExit("error: the nulling resistor needs an even number of strips to end on the lower channel")
+    x = draw_strips(drawing, kit, [strip(device, bottom, top) for device, bottom, top in units], x, y, channels) + 3.0
+
+    # Miller caps
+    top = y
+    for device in groups["miller"]:
+        cap = Mim(kit, device)
+        cap.draw(drawing, x - cap.x1, y - cap.y1, lower)
+        top = max(top, y - cap.y1 + cap.y2)
+        x += cap.x2 - cap.x1 + 2.0
+    x += 1.0
 
     # Degeneration strips in the mirror's order, the unit's source on the upper head
     def far(device, near):
@@ -343,23 +508,22 @@ def draw_passives(drawing, kit, groups, x, y, channels):
     end = strip(order[0], "VSS", "VSS")
     x = draw_strips(drawing, kit, [end] + strips + [end], x, y, channels) + 3.0
 
-    # Nulling resistor, then any other resistor by model and size
-    units = [strip(device, bottom, top) for device, bottom, top in oriented(groups["chain"])]
-    x = draw_strips(drawing, kit, units, x, y, channels) + 3.0
+    # Any other resistor by model and size
     kinds = {}
     for device in groups["resistors"]:
         kinds.setdefault(strip(device, "", "")[:3], []).append(strip(device, *device["nodes"][:2]))
     for units in kinds.values():
         x = draw_strips(drawing, kit, units, x, y, channels) + 3.0
 
-    # Caps side by side
-    top = y
-    for device in groups["miller"] + groups["mode_caps"]:
+    # Lanes, then the mode caps
+    lane_x = [snap(x - 1.0 + index * LANE_PITCH) for index in range(lanes)]
+    x += lanes * LANE_PITCH + 1.0
+    for device in groups["mode_caps"]:
         cap = Mim(kit, device)
         cap.draw(drawing, x - cap.x1, y - cap.y1, lower)
         top = max(top, y - cap.y1 + cap.y2)
         x += cap.x2 - cap.x1 + 2.0
-    return x, top
+    return x, top, lane_x
 
 
 # WHOLE CELL
@@ -372,72 +536,172 @@ def build(netlist, sizes, cache, plan):
     library.add(top)
     drawing = Drawing(top)
     heights = plan.get("heights", {})
-    risers = plan.get("risers", [])
-    channels = []
+    middle = plan.get("middle", [])
+    bands = []
 
-    def channel(name, y):
-        made = EdgeChannel(name, y)
-        channels.append(made)
+    def band(name, y, **kinds):
+        made = Band(name, y, **kinds)
+        bands.append(made)
         return made, snap(y + heights.get(name, 10.0))
 
-    # FLOOR PLAN
-    # From the bottom: the passives between two channels, the nMOS row with the mirror and the second
-    # stage, the tail row, the load rows and the mode row, each row over a channel of its own.
-    riser_x = 3.0
-    x0 = snap(riser_x + len(risers) * RISER_PITCH + 1.0)
-    lower, y = channel("passive lower", 3.0)
+    # NET CLASSES
+    # The bias gates run between VDD shields. The mirror's gate and output, the Miller plate, the tail
+    # and the output are quiet: a VSS screen track beside them, or an empty one in a band of their own.
+    bias = {groups[name]["gate"]: "VDD" for name in ("tail", "load")}
+    tail_gate, load_gate = groups["tail"]["gate"], groups["load"]["gate"]
+    mirror_gate = groups["mirror"]["a"]["on"][0]["nodes"][1]
+    mirror = ["OUTB", mirror_gate]
+    quiet = mirror + [groups["plate"], "TAIL", "VREF"]
+    mode_nets = {node for device in groups["mode"] for node in device["nodes"]}
+    mode_up = [net for net in bias if net in mode_nets] + [net for net in PORTS if net in mode_nets
+                                                            and net not in SUPPLIES and net not in bias]
 
-    # PASSIVES
-    upper = EdgeChannel("passive upper", 0.0)
-    channels.append(upper)
-    _, band_top = draw_passives(drawing, kit, groups, x0, y + 1.0, (upper, lower))
+    # FLOOR PLAN
+    # From the bottom: the passives between two bands, then the stage row (mirror and second stage),
+    # the tail row, the mode row and the load rows. Each row sends its source, drain and switch pins to
+    # the band below it and the bias gate or the mirror's nets to a band of their own above it.
+    x0 = snap(QUIET_LANE + LANE_PITCH + 1.0 + len(plan.get("apart", [])) * SIDE_PITCH)
+    lower, y = band("passive lower", 3.0, quiet=quiet, screen="VSS")
+    upper = Band("passive upper", 0.0, quiet=quiet, screen="VSS")
+    bands.append(upper)
+    _, band_top, middle_x = draw_passives(drawing, kit, groups, x0, y + 1.0, (upper, lower), len(middle))
     upper.y_bottom = snap(band_top + 1.0)
     y = snap(upper.y_bottom + heights.get(upper.name, 10.0))
 
     # MOS ROWS
     load_rows = max(1, math.ceil(len(groups["load"]["on"] + groups["load"]["fast"])
                                  / max(1, len(groups["tail"]["on"] + groups["tail"]["fast"]))))
-    rows = [("stage", stage_row(kit, groups))]
-    rows += [("tail", row) for row in source_rows(kit, groups["tail"], 1, "VDD")]
-    rows += [(f"load {index}", row) for index, row in enumerate(source_rows(kit, groups["load"], load_rows, "VDD"))]
-    rows.append(("mode", mode_row(kit, groups["mode"])))
-    y += 1.0
-    for name, row in rows:
-        row_channel, y = channel(name, y)
-        y = draw_row(drawing, row, x0, y + 1.5, row_channel)
-        y += 1.0
+    rows = [("stage", stage_row(kit, groups), {}, mirror)]
+    rows += [("tail", row, {"guarded": {tail_gate: "VDD"}}, [tail_gate])
+             for row in source_rows(kit, groups["tail"], 1, "VDD")]
+    rows.append(("mode", mode_row(kit, groups["mode"], bias),
+                 {"guarded": {net: "VDD" for net in bias if net in mode_up}}, mode_up))
+    # The load gate's shields sit a track away, since its wire capacitance to VDD slows the fast-mode
+    # start-up, where the tail gate's speeds it up.
+    rows += [(f"load {index}", row, {"guarded": {load_gate: "VDD"}, "gap": 1}, [load_gate])
+             for index, row in enumerate(source_rows(kit, groups["load"], load_rows, "VDD"))]
+    wells = {}
+    for name, row, kinds, up in rows:
+        below, y = band(f"{name} lower", y + 1.0, quiet=quiet, screen="VSS")
+        above = Band(f"{name} upper", 0.0, quiet=quiet, screen="VSS", **kinds)
+        foot = y + 1.5
+        drawn = len(top.polygons)
+        y = draw_row(drawing, row, x0, foot, Split(below, above, up, foot))
+        wells[above.name] = [polygon.bounding_box() for polygon in top.polygons[drawn:]
+                             if (polygon.layer, polygon.datatype) == NWELL]
+        above.y_bottom = snap(y + 0.5)
+        bands.append(above)
+        y = snap(above.y_bottom + heights.get(above.name, 10.0))
+    _, (content_right, _) = top.bounding_box()
 
-    # RISERS
-    # Every net in more than one channel climbs on Metal4 in a column at the left edge.
-    found = sorted({net for net in set().union(*(c.nets() for c in channels))
-                    if sum(net in c.nets() for c in channels) > 1})
-    for index, net in enumerate(risers):
-        x = riser_x + index * RISER_PITCH
-        for made in channels:
-            if net in made.nets():
-                made.pin(net, x, made.y_bottom)
+    # LANES
+    # A net in more than one band climbs on Metal4. The guarded and quiet nets share a lane at the left
+    # edge, one above the other, each guarded one with a lane of its shield on either side; a quiet net
+    # whose span meets another's gets a lane of its own to the right of that. A net of the passives and
+    # the stage row alone climbs beside the degeneration strips, and any other net at the right edge.
+    where = {}
+    for made in bands:
+        for net in made.nets():
+            where.setdefault(net, []).append(made)
+    climbing = {net: found for net, found in where.items() if len(found) > 1}
+    segments, apart = {}, []
+    for net in [*bias, *quiet]:
+        if net not in climbing:
+            continue
+        first, last = bands.index(climbing[net][0]), bands.index(climbing[net][-1])
+        if any(low <= last and first <= high for low, high in segments.values()):
+            if net in bias:
+                raise SystemExit(f"error: the lane of {net} meets another")
+            apart.append(net)
+        else:
+            segments[net] = (first, last)
+    passive = {lower.name, upper.name, "stage lower"}
+    local = sorted(net for net, found in climbing.items() if net not in segments and net not in apart
+                   and net not in SUPPLIES and {made.name for made in found} <= passive)
+    side = [net for net in SUPPLIES if net in climbing]
+    side += sorted(net for net in climbing if net not in segments and net not in apart and net not in local
+                   and net not in side)
+    lanes = {net: QUIET_LANE for net in segments}
+    lanes.update((net, snap(QUIET_LANE + LANE_PITCH + (index + 1) * SIDE_PITCH)) for index, net in enumerate(apart))
+    lanes.update(zip(local, middle_x))
+    lanes.update((net, snap(content_right + 2.0 + index * SIDE_PITCH)) for index, net in enumerate(side))
+    reached = {net: list(climbing[net]) for net in lanes}
+    for made in bands:
+        if made.screened() and made not in climbing.get(made.screen, []):
+            if made.screen not in lanes:
+                raise SystemExit(f"error: the screen net {made.screen} has no lane")
+            reached[made.screen].append(made)
+    for net, x in lanes.items():
+        for made in reached[net]:
+            made.joins.append((net, x))
+    for net in segments:
+        if net in bias:
+            for made in climbing[net]:
+                made.joins += [(bias[net], QUIET_LANE - LANE_PITCH), (bias[net], QUIET_LANE + LANE_PITCH)]
 
     # PORTS ON THE LEFT EDGE
+    # A port's track runs in a band where it crosses no other net's lane at the left edge, and a
+    # signal port's in a band with no guarded or quiet net where it can. A shield net's port is the
+    # shield of a guarded port, which already runs to the edge.
+    def crosses(net, index):
+        made = bands[index]
+        for other, (first, last) in segments.items():
+            if other == net or not first <= index <= last:
+                continue
+            if first < index < last or (index == first and made.rank(net) > made.rank(other)) \
+                    or (index == last and made.rank(net) < made.rank(other)):
+                return True
+        return False
+
     edge = {}
-    for net in PORTS:
-        owner = next((made for made in channels if net in made.nets()), None)
-        if owner is None:
-            raise SystemExit(f"error: port {net} reaches no channel")
+    for net in sorted(PORTS, key=lambda net: net in SUPPLIES):
+        shielded = [made for made in bands if made.shield == net and any(other in made.guarded
+                                                                          for other, _ in made.reach)]
+        if shielded:
+            edge[net] = shielded[0]
+            continue
+        found = [made for made in bands if net in made.nets()]
+        if not found:
+            raise SystemExit(f"error: port {net} reaches no band")
+        clear = [made for made in found if not crosses(net, bands.index(made))]
+        plain = [made for made in clear if not made.nets() & ({*made.quiet} | {*made.guarded})]
+        owner = (found if net in segments else plain or clear or found)[0]
         owner.reach.append((net, 0.15))
         edge[net] = owner
-    for made in channels:
+    for made in bands:
         made.assign()
         made.draw(drawing)
-    for index, net in enumerate(risers):
-        x = riser_x + index * RISER_PITCH
-        tracks = [made.track_y(net) for made in channels if net in made.tracks]
-        drawing.vline(4, x, min(tracks) - 0.15, max(tracks) + 0.15)
+
+    # Wells under the guarded tracks
+    # The row's well grows under the tracks of its bias gate, so that their capacitance returns to
+    # VDD rather than to the substrate. Only the wells under the gate's span grow, which keeps other
+    # nets' wells their distance away.
+    for made in bands:
+        if not made.guarded or made.shield != "VDD":
+            continue
+        low = min(made.spans[net][0] for net in made.guarded if net in made.spans)
+        high = max(made.spans[net][1] for net in made.guarded if net in made.spans)
+        under = [box for box in wells[made.name] if box[0][0] < high and box[1][0] > low]
+        if under:
+            left = min(box[0][0] for box in under)
+            drawing.rect(NWELL, min(left, QUIET_LANE - 2 * LANE_PITCH) if low < left else left,
+                         max(box[1][1] for box in under) - 0.1,
+                         max(box[1][0] for box in under), max(made.shield_ys()) + 0.25)
+
+    # Lane lines
+    for net, x in lanes.items():
+        ys = [y for made in reached[net] for y in made.line_ys(net, x)]
+        drawing.vline(4, x, min(ys) - 0.15, max(ys) + 0.15)
+        if net in segments and net in bias:
+            ys = [y for made in climbing[net] for y in made.shield_ys()]
+            for offset in (-LANE_PITCH, LANE_PITCH):
+                drawing.vline(4, QUIET_LANE + offset, min(ys) - 0.15, max(ys) + 0.15)
     for net, owner in edge.items():
-        drawing.label(3, net, 0.1, owner.track_y(net))
+        drawing.label(3, net, 0.1, min(owner.shield_ys()) if owner.shield == net else owner.track_y(net))
     for net in INNER:
-        owner = next((made for made in channels if net in made.tracks), None)
+        owner = next((made for made in bands if net in made.tracks), None)
         if owner is None:
-            raise SystemExit(f"error: net {net} reaches no channel")
+            raise SystemExit(f"error: net {net} reaches no band")
         drawing.label(3, net, owner.spans[net][0], owner.track_y(net))
 
     # SUBSTRATE RING
@@ -460,7 +724,7 @@ def build(netlist, sizes, cache, plan):
     drawing.stack(low + RING / 2, vss.track_y("VSS"), 1, 3)
     drawing.rect(BOUNDARY, 0.0, 0.0, ring_right + RING + 0.5, ring_top + RING + 0.5)
 
-    plan = {"heights": {made.name: made.height for made in channels}, "risers": found}
+    plan = {"heights": {made.name: made.height for made in bands}, "middle": local, "apart": apart}
     return library, top, plan
 
 
@@ -475,10 +739,10 @@ def main():
     cache = os.path.splitext(out)[0] + ".d"
     os.makedirs(cache, exist_ok=True)
 
-    # Channel heights and the riser column are known once the tracks are, so the cell is drawn until
-    # they stop changing.
+    # Band heights and the lanes beside the strips are known once the tracks are, so the cell is drawn
+    # until they stop changing.
     plan = {}
-    for _ in range(4):
+    for _ in range(6):
         library, top, check = build(args.netlist, args.sizes, cache, plan)
         if check == plan:
             break

@@ -272,3 +272,15 @@ def test_deck_without_a_core_cannot_take_another(tmp_path):
     deck.write_text("* plain\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
     with pytest.raises(bench.BenchError, match="neither"):
         bench.run("plain", folder=tmp_path / "run", deck=deck, leaves={"vref_core": core})
+
+
+@needs_ngspice
+def test_transient_operating_point_passes_only_where_the_deck_sets_optran(tmp_path):
+    # Both decks skip the iteration and the stepping, so ngspice finds the operating point by a transient.
+    settled = '* settled\nR1 a 0 1k\nV1 a 0 1\n.control\noptran 0 0 0 1n 10n 0\nop\necho "value = 1"\n.endc\n.end\n'
+    unplanned = '* unplanned\nR1 a 0 1k\nV1 a 0 1\n.options noopiter gminsteps=0 srcsteps=0\n.control\nop\necho "value = 1"\n.endc\n.end\n'
+    (tmp_path / "settled.sp").write_text(settled)
+    (tmp_path / "unplanned.sp").write_text(unplanned)
+    assert bench.run("settled", folder=tmp_path / "one", deck=tmp_path / "settled.sp") == {"value": 1.0}
+    with pytest.raises(bench.BenchError, match="Transient op started"):
+        bench.run("unplanned", folder=tmp_path / "two", deck=tmp_path / "unplanned.sp")

@@ -18,6 +18,7 @@ OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 MODES = {"lp": "1", "fast": "0"}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Transient op started", re.M)
+SETTLED_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Transient op failed", re.M)
 
 
 class BenchError(RuntimeError):
@@ -69,8 +70,11 @@ def ngspice(folder, label, deck="run.sp", osdi=None, timeout=1800):
         raise BenchError(f"{label} did not finish in {timeout / 60:g} minutes") from error
     log = result.stdout + result.stderr
     log_path.write_text(log)
-    if result.returncode or ERROR.search(log):
-        problems = [line for line in log.splitlines() if ERROR.search(line)][:5]
+    # A deck that sets optran settles its operating point by a transient on purpose and judges the state
+    # that it reaches, so the note that the transient started is no error there.
+    error = SETTLED_ERROR if re.search(r"(?m)^\s*optran\b", (folder / deck).read_text()) else ERROR
+    if result.returncode or error.search(log):
+        problems = [line for line in log.splitlines() if error.search(line)][:5]
         raise BenchError(f"{label} failed (see {log_path}): " + "; ".join(problems))
     return log
 
@@ -106,7 +110,7 @@ def command(bench, corner_name="tt", temp=None, vdd=None, folder=None, passives=
     """Runs a command bench, such as bench/model.py, with the settings that signoff gives it."""
     script = ROOT / "bench" / f"{bench}.py"
     label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, passives) if part is not None)
-    label += "-extracted" if leaves else ""
+    label += "".join(f"-{cell.removeprefix('vref_')}" for cell in sorted(leaves or {}))
     folder = Path(folder or ROOT / "build" / "bench" / label)
     folder.mkdir(parents=True, exist_ok=True)
     supply = corner(corner_name)["vdd"] if vdd is None else vdd
@@ -140,7 +144,7 @@ def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, de
     if not deck.exists():
         raise BenchError(f"no bench deck {deck}")
     label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, mode, passives) if part is not None)
-    label += "-extracted" if leaves else ""
+    label += "".join(f"-{cell.removeprefix('vref_')}" for cell in sorted(leaves or {}))
     folder = Path(folder or ROOT / "build" / "bench" / label)
     folder.mkdir(parents=True, exist_ok=True)
 
