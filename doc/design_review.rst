@@ -68,8 +68,10 @@ findings 1 to 8 and D1 come from the schematic of the whole reference, and figur
      - Cc of 5 pF and a 103 kOhm nulling resistor, sized with the loop bench in both modes at every
        corner, then 8.4 pF after finding 11.
      - loop bench (``pm_lp``, ``pm_fast``) with a known-answer test of its Tian probe
-       (``tests/test_benches.py``); ``psrr_lp`` at slow; the planted fault ``amp_miller_cap_size``
-       (Cc typed a hundredth of its area), which ``pm_fast`` catches.
+       (``tests/test_benches.py``); ``psrr_lp`` at slow; the planted fault ``amp_rz_length`` (the
+       strips of Rz typed a tenth of their length, on the drawn amplifier), which ``pm_fast``
+       catches. The fault typed Cc a hundredth of its area until the amplifier was drawn; the
+       layout script does not draw MIMs that small.
    * - 7
      - Switching only the current sources moves the second-stage gate by n·VT·ln 5, which steps VREF
        by 30 to 55 mV for up to 9 us.
@@ -185,7 +187,7 @@ findings 1 to 8 and D1 come from the schematic of the whole reference, and figur
        amplifier's fault rebuilds its layout and extraction (``build = "make layout extracted"``).
      - ``tests/test_probes.py``, which fails on any ``@`` probe of a deck that signoff or the
        model and curve tools run whose device is missing from an extracted leaf, with known-answer
-       cases; the fault ``amp_miller_cap_size`` on the extracted amplifier.
+       cases; the fault ``amp_rz_length``, whose build redraws and extracts the amplifier.
    * - 26
      - Fast-mode start-up at the slow corner took 39.1 us nominal and 37 to 46 us over 20 mismatch
        samples. The mode ramps waited for IBT, so fast mode started as the low-power amplifier, and
