@@ -2,9 +2,14 @@
 .include circuit/vref.spice
 .include bench/pins.spice
 .include bench/guess.spice
+.param held=1
 .options method=gear reltol=1e-4 itl1=500 rshunt=1e12
 
 .control
+* Where the operating point does not converge from the guess, ngspice holds the supply and runs a
+* transient from it; 300 us lets that settle into the running reference, and the check on VREF,
+* ENABLE and RUN voids any other state.
+optran 1 1 1 100n 300u 0
 op
 let vref_v = v(vref)
 * The kicks are off while ENABLE is low and RUN high. Both are labelled nets of the start-up,

@@ -1,7 +1,9 @@
 * SUPPLY
 * A 10 us ramp by default; benches move tramp, and tdip for a dip to vdip lasting 50 us.
-.param vdd=3.3 tramp=10u tdip=1 vdip=0.5
-VSUP SUP 0 dc {vdd} ac 1 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+2u} {vdip} {tdip+52u} {vdip} {tdip+54u} {vdd})
+.param vdd=3.3 tramp=10u tdip=1 vdip=0.5 held=0
+* An operating-point bench sets held=1, so that ngspice's transient operating point, which takes the
+* sources' values at time zero, runs with the supply up.
+VSUP SUP 0 dc {vdd} ac 1 pwl(0 {vdd*held} {tramp} {vdd} {tdip} {vdd} {tdip+2u} {vdip} {tdip+52u} {vdip} {tdip+54u} {vdd})
 RSUP SUP VDD 2
 
 * CONTROL PINS

@@ -33,7 +33,7 @@ The circuit is four hand-written SPICE subcircuits in `circuit/`, joined by `cir
 
 `model/vref.va` is a Verilog-A model of the whole reference for simulations of the chip around it, compiled by OpenVAF. It gives VREF from Q1's VBE with its curvature term, the PTAT term VT·ln 8 scaled by 2·R2(code)/R1, the divider and the offset that the amplifier leaves, with one pole, an output resistance and white and flicker noise in each mode. Its parameters come from runs of the blocks at each corner (`bench/model.py`), and the datasheet lists them.
 
-`vref_core` is drawn. `make layout` runs `layout/vref_core.py`, a gdstk script that places the kit's npn13G2 cell and the kit's KLayout PCells (made one at a time by `layout/devices.py`) and wires the cell, taking every size from the netlist. The 144 npn units form a 3×3 common centroid of 16-unit sites with Q1 on the centre site and a ring of dummy units. R1, R2 and the trim units are one interleaved rppd array, RC1 and RC2 are interleaved rhigh strips, the divider is one rhigh array and the input pair is an ABBA row, each with dummies. Every bench of the whole reference simulates the extracted core, and the blocks that are not drawn are simulated as schematics with estimated wire loads.
+`vref_core`, `vref_amp` and `vref_bias` are drawn, each by a short gdstk script (`layout/vref_core.py`, `layout/vref_amp.py`, `layout/vref_bias.py`) that places the kit's npn13G2 cell and the kit's KLayout PCells (made one at a time by `layout/devices.py`) and wires the cell, taking every size from the netlist; the scripts share the netlist reader, the device calls and the channel wiring of `layout/parts.py`. In the core the 144 npn units form a 3×3 common centroid of 16-unit sites with Q1 on the centre site and a ring of dummy units; R1, R2 and the trim units are one interleaved rppd array, RC1 and RC2 interleaved rhigh strips, the divider one rhigh array and the input pair an ABBA row, each with dummies. In the amplifier the mirror and its degeneration strips form a common centroid with dummies, every stage's fast-mode units sit beside its always-on units in arrays with dummies at the ends, the Miller cap is two MIMs, and IBT and IBO run between VDD shields. In the bias xp3, xp4, xp5 and xpv's units form one row and xn1 and xn5 another, with PG, IBT and IBO between VDD shields. Every bench of the whole reference simulates the three extractions. `vref_startup` is not drawn yet: its 270 um and 100 um pMOS must become series units of 10 um first, and with them the startup bench's transients stop (`signoff/pending`), so it is simulated as its schematic with estimated wire loads.
 
 ![Drawn core](doc/img/vref_core_layout.png)
 
@@ -77,12 +77,12 @@ The curves come from `make plots` (`tools/plots.py`), which runs the decks in `b
 
 ## Using it
 
-Two commands set up and run everything on a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, OpenVAF, KLayout, Magic and `signoff`:
+Two commands set up and run everything on a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, OpenVAF, KLayout, Magic and `signoff`. The Python packages (numpy, scipy, pytest, matplotlib, gdstk) go into a virtual environment, which `.ci/run` creates under `build/venv` and puts first on `PATH`, because a current system interpreter refuses pip:
 
 - `make` runs every bench of the whole reference at the typical corner and prints its figures.
 - `make test` builds the device tables, the flicker fit, the operating point, the amplifier sizes and the model from source, runs the tests (pytest), runs `signoff run` on each configuration in `signoff/`, writes the datasheet from that run, and prints `signoff/pending`.
 
-While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs one bench at one corner on the schematic (`VDD=` sets the supply, `PASSIVES=bcs` or `wcs` the corner of the resistors, capacitors and npn, and `CORE=build/layout/vref_core.extracted.spice` the extracted core), and `signoff sim signoff/vref.toml noise --corner slow` runs it through sign-off on the extracted core.
+While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs one bench at one corner on the schematic (`VDD=` sets the supply, `PASSIVES=bcs` or `wcs` the corner of the resistors, capacitors and npn, `LEAVES=extracted` the three drawn leaves' extractions, and `CORE=build/layout/vref_core.extracted.spice` the extracted core alone), and `signoff sim signoff/vref.toml noise --corner slow` runs it through sign-off on the extracted leaves.
 
 | command | what it does |
 |---|---|
@@ -90,19 +90,20 @@ While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs on
 | `make noisefit` | fits Sv = KF/(Cox W L f^EF) to all tabled geometries and prints the residual by regime |
 | `make size MODE=lp` | takes the noise gain G from the typical operating point and writes `circuit/amp_sizes.spice` |
 | `make op` | writes the typical operating point that the sizing reads to `build/op/tt.txt` |
-| `make layout` | draws the core into `build/layout/vref_core.gds` |
-| `make extracted` | extracts the drawn core with Magic (`signoff extract`) and writes the netlist that every bench simulates, `build/layout/vref_core.extracted.spice`, with the schematic's `selft=0` on each npn13G2 |
+| `make layout` | draws the core, the amplifier and the bias into `build/layout/CELL.gds` |
+| `make extracted` | extracts each drawn leaf with Magic (`signoff extract layout/extract.toml CELL`) and writes the netlist that every bench simulates, `build/layout/CELL.extracted.spice`, with the schematic's `selft=0` on each npn13G2 and the shorted dummies left out |
 | `make layout-png` | writes the picture of the drawn core, `doc/img/vref_core_layout.png` |
 | `make model` | compiles the Verilog-A model into `build/model/vref.osdi` for ngspice (`pre_osdi`) |
 | `make noise-record` | writes 0.1 to 10 Hz noise records of the model in both modes (300 s, seeds 1 and 2) and their peak-to-peak figures to `build/model/noise_record.json`, from the last sign-off run's fit at typical or, without one, from a fresh run of the model bench |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off run's tables in `build/signoff/` (running `signoff run` first where they are missing), with the trim table, the area and the curves that `make plots` draws on the extracted core |
+| `python3 tools/probes.py --leaf vref_amp=build/layout/vref_amp.extracted.spice` | lists every `@` device probe of the decks that run on extracted leaves whose device the extraction lacks |
 | `python3 layout/rules.py build/layout/vref_core.gds` | measures LU.b (every N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules, which the kit's KLayout deck does not hold, and prints each violation and their count |
 
 The flicker fit and the sizing are Python (numpy, scipy, pytest), in `flicker/`. The benches are plain ngspice decks in `bench/`, and `tools/bench.py` runs one of them at one corner outside sign-off.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine. `signoff/vref.toml` (kind models) judges every row of the specification on the whole reference with the extracted core at the typical, slow and fast corners and over 30 fixed-seed mismatch samples, checks the committed sizes against a rebuild, and plants the flicker-fit faults and two circuit faults: the eight trim units of bit 3 drawn at twice their length, which the fitted model's trim span must catch, and a Miller capacitor typed a hundredth of its area, which the loop bench's phase margin must catch. `signoff/vref_core.toml` (kind analog) runs the kit's DRC and Magic's LVS on the drawn core, simulates its extraction in the core bench, runs our own rule check, and plants the layout fault (a centre-site strap drawn one row low, which LVS catches). Only a last line of SIGNOFF PASS is signed off. A row or part not met or not built would stand in `signoff/pending` with its reason and leave the run at SIGNOFF OPEN; the list is empty now.
+The project needs `signoff`, the sign-off command installed on this machine. `signoff/vref.toml` (kind models) judges every row of the specification on the whole reference with the drawn core, amplifier and bias extracted at the typical, slow and fast corners and over 30 fixed-seed mismatch samples, with rows of our own for the start-up under mismatch and its overshoot and for the mode and supply steps under mismatch; it checks the committed sizes against a rebuild, and plants the flicker-fit faults and two circuit faults: the eight trim units of bit 3 drawn at twice their length, which the fitted model's trim span must catch, and the strips of the amplifier's nulling resistor typed a tenth of their length, which the loop bench's phase margin must catch on the redrawn amplifier. Each drawn leaf has a configuration of kind analog (`signoff/vref_core.toml`, `signoff/vref_amp.toml`, `signoff/vref_bias.toml`) that runs the kit's DRC and Magic's LVS on it, simulates its extraction in its row's bench of the whole reference, and runs our own rule check; the core's plants the layout fault (a centre-site strap drawn one row low, which LVS catches). `signoff/vref_startup.toml` judges the start-up's row on its schematic until it is drawn. Only a last line of SIGNOFF PASS is signed off. What is not met or not built stands in `signoff/pending` with its figure and reason, which leaves a run at SIGNOFF OPEN, and `make test` prints that list.
 
 ## Documents
 

@@ -1,6 +1,18 @@
 # Crossings
 
-Before the corners count as closed, each block's shortest bench is run once outside CI at the crossings of the specification's ranges. With the core drawn, the runs below used `tools/bench.py` (`make bench ... CORE=build/layout/vref_core.extracted.spice`) on the extracted core, with the other blocks as schematics: slow process at -40 C and 3.6 V, fast process at 85 C and 2.7 V, and the passives set against the transistors (slow process with bcs passives, fast with wcs). The core bench stands for the core, the dc bench for the bias, the loop bench for the amplifier and the startup bench's fast-mode case for the start-up.
+Before the corners count as closed, each block's shortest bench is run once outside CI at the crossings of the specification's ranges. With the core, the amplifier and the bias drawn, the runs below used `tools/bench.py` with `--leaf` for each of the three extractions (`make bench ... LEAVES=extracted`), the start-up as its schematic: slow process at -40 C and 3.6 V, fast process at 85 C and 2.7 V, and the passives set against the transistors (slow process with bcs passives, fast with wcs). The dc bench stands for the bias, the loop bench for the amplifier and the startup bench's fast-mode case for the start-up. The core is unchanged since the crossings of the drawn core below, so its bench was not run again.
+
+| bench, figure | slow, -40 C, 3.6 V | fast, 85 C, 2.7 V | slow, bcs passives | fast, wcs passives |
+|---|---|---|---|---|
+| dc: VREF at code 8, ENABLE | 1.2099 V, 0 V | 1.2004 V, 0 V | 1.2011 V, 0 V | 1.2146 V, 0 V |
+| loop: margin low-power, fast | 82.6 and 100.9 deg | 84.5 and 91.1 deg | 82.1 and 78.9 deg | 79.9 and 79.9 deg |
+| startup: fast mode from a 10 us ramp, overshoot | 35.0 us, 20.4% | 18.9 us, 1.7% | 24.1 us, 11.0% | 20.1 us, 6.1% |
+
+Every run gave its figures. The loop and dc benches now settle an operating point that does not converge from their guess by ngspice's transient operating point, 300 us with the supply held, and judge the state that it reaches. Before that the loop bench gave no figure at slow, -40 C, 3.6 V (VREF 1.234 V after the default 10 us) and at slow with bcs passives (a transient operating point that the bench voids), and the dc bench failed at both. The startup bench's low-power cases show that neither crossing has a state the reference can rest in: at slow, -40 C, 3.6 V it starts in 75.0 us from a 10 us ramp and at once after a 10 ms ramp (both offset cases and the dip as well), and with bcs passives in 34.2 us and at once. Two rows fail at these crossings: the fast-mode start-up at slow, -40 C, 3.6 V takes 35.0 us, past the architecture's 30 us though within the specification's 40 us, and the start-up overshoots by up to 20.4%, as it does at the slow corner (`signoff/pending`).
+
+## Drawn core
+
+With the core drawn, the runs below used `tools/bench.py` (`make bench ... CORE=build/layout/vref_core.extracted.spice`) on the extracted core, with the other blocks as schematics: slow process at -40 C and 3.6 V, fast process at 85 C and 2.7 V, and the passives set against the transistors (slow process with bcs passives, fast with wcs). The core bench stands for the core, the dc bench for the bias, the loop bench for the amplifier and the startup bench's fast-mode case for the start-up.
 
 | bench, figure | slow, -40 C, 3.6 V | fast, 85 C, 2.7 V | slow, bcs passives | fast, wcs passives |
 |---|---|---|---|---|
