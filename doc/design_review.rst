@@ -194,7 +194,12 @@ findings 1 to 8 and D1 come from the schematic of the whole reference, and figur
        the VREF kick ran until RUN, taking VREF 13% over.
      - serious
      - The amplifier presets both ramps to fast mode while the supply ramps, until the bias runs
-       (note on the power-up preset). FILL_26
+       (note on the power-up preset). With the core, amplifier and bias extracted, fast-mode
+       start-up at slow takes 37.5 us and over 20 samples 34.0 to 43.9 us, 3 over 40 us, and VREF
+       overshoots by up to 11.9% at tt and 7.8% at slow (``tools/bench.py startup``,
+       ``signoff sim ... --samples 20``). The VREF kick still runs until RUN while the bias comes
+       up, so the row and the overshoot rows stand open in ``signoff/pending``; the start-up is
+       not drawn yet.
      - own rows ``startup_fast_mismatch`` (20 samples at slow, the fast-mode case alone),
        ``startup_overshoot_lp`` and ``startup_overshoot_fast`` at every corner, and the locked
        ``startup_fast``.
@@ -203,12 +208,20 @@ findings 1 to 8 and D1 come from the schematic of the whole reference, and figur
        31 mV), because mismatch moves the pMOS fast units against the mirror's.
      - serious
      - A skew either way raises the step, so no designed order helps (note on the mode step's
-       skew). The ramps are twice as slow and their sources have four times the area. FILL_27
+       skew). The ramps are twice as slow and their sources have four times the area, which
+       leaves the nominal step at 5 to 9 mV, but 10 of 20 samples still exceed 12 mV (4.6 to 21.6
+       mV at slow and fast, extracted core, amplifier and bias), so the row stands open in
+       ``signoff/pending``.
      - own row ``mode_step_mismatch`` (10 samples at slow and fast) beside ``mode_step``.
    * - 28
      - The supply step exceeded 24 mV on 4 of 20 mismatch samples at slow (up to 27.3 mV).
      - minor
-     - FILL_28
+     - The drawn amplifier and bias first doubled the nominal figure (52.4 and 32.9 mV at slow),
+       through wiring from IBO to the floating source node FL and from PG to nets other than VDD.
+       IBT and IBO now run between VDD shields in the amplifier and PG's coupling to other nets
+       fell from 27.2 to 8.1 fF in the bias (notes on the amplifier's and the bias's coupling).
+       The nominal figure is 24.3 mV at slow with all three leaves extracted, 0.3 mV over the
+       row, and both rows stand open in ``signoff/pending``.
      - own row ``line_dip_mismatch`` (10 samples at slow and fast) beside ``line_dip``.
    * - C1
      - The loop bench gave no figure at slow, -40 C, 3.6 V and at slow with bcs passives, because
@@ -217,7 +230,8 @@ findings 1 to 8 and D1 come from the schematic of the whole reference, and figur
      - minor
      - The loop bench guesses the amplifier's mode ramps and the start-up's nets too, and where the
        operating point still does not converge, ngspice's transient operating point runs 300 us
-       from that guess with the supply held. FILL_C1
+       from that guess with the supply held. Every crossing now gives its figures (``doc/crossings.md``),
+       and the startup bench's 10 us and 10 ms ramps start the reference at both crossings.
      - ``doc/crossings.md``; ``tests/test_benches.py`` checks that a transient operating point
        passes only in a deck that sets it.
    * - D1
