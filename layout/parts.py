@@ -180,6 +180,23 @@ class Drawing:
         self.cell.add(gdstk.Reference(device, (snap(x), snap(y))))
 
 
+def pack_tracks(spans):
+    """First-fit tracks for nets by span (low, high), in order of their low ends: a net takes the
+    lowest track whose last span ends a track pitch before it starts. Returns the track of each
+    net and the number of tracks."""
+    tracks, ends = {}, []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(ends):
+            if end + TRACK_PITCH < low:
+                ends[index] = high
+                break
+        else:
+            index = len(ends)
+            ends.append(high)
+        tracks[net] = index
+    return tracks, len(ends)
+
+
 # CHANNELS
 class Channel:
     """Horizontal Metal3 tracks, one net to a track segment, fed by Metal4 drops. Each quiet net
@@ -200,22 +217,12 @@ class Channel:
         for net, x, _ in self.pins:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
-        ends = []
-        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-            if net in self.quiet:
-                continue
-            for index, end in enumerate(ends):
-                if end + TRACK_PITCH < low:
-                    ends[index] = high
-                    break
-            else:
-                index = len(ends)
-                ends.append(high)
-            self.tracks[net] = index
+        packed, count = pack_tracks({net: span for net, span in spans.items() if net not in self.quiet})
+        self.tracks.update(packed)
         quiet = sorted(net for net in spans if net in self.quiet)
         for number, net in enumerate(quiet):
-            self.tracks[net] = len(ends) + 1 + 2 * number
-        self.count = len(ends) + 2 * len(quiet)
+            self.tracks[net] = count + 1 + 2 * number
+        self.count = count + 2 * len(quiet)
         self.height = (self.count + 1) * TRACK_PITCH
         self.spans = spans
 

@@ -6,7 +6,7 @@ import re
 import gdstk
 
 from parts import (DROP_PITCH, METAL, NWELL, PSD, ROOT, TRACK_PITCH, Channel, Drawing, Kit, Mos, Tap, draw_mos_row,
-                   draw_resistors, microns, read_netlist, resistor_chain, shapes, snap)
+                   draw_resistors, microns, pack_tracks, read_netlist, resistor_chain, shapes, snap)
 
 PORTS = ["VDD", "VSS", "LP", "TAIL", "OUTA", "OUTB", "VREF", "IBT", "IBO"]
 INNER = ["LPB", "LPD", "SN", "CZ", "DA", "DB"]
@@ -235,25 +235,17 @@ class Band(Channel):
         base = step * len(guarded) + 1 if guarded else 0
 
         # Other nets packed on the tracks above
-        ends = []
         pinned = {pin[0] for pin in self.pins} | {net for net, _ in self.reach}
         others = [net for net in spans if net not in self.quiet and net not in self.guarded and net != self.shield
                   and (net != self.screen or net in pinned)]
+        packed, packed_count = pack_tracks({net: spans[net] for net in others})
         for net in sorted(others, key=lambda net: spans[net][0]):
-            low, high = spans[net]
-            for index, end in enumerate(ends):
-                if end + TRACK_PITCH < low:
-                    ends[index] = high
-                    break
-            else:
-                index = len(ends)
-                ends.append(high)
-            self.tracks[net] = base + index
-            self.lines.append((net, base + index, low, high))
+            self.tracks[net] = base + packed[net]
+            self.lines.append((net, base + packed[net], *spans[net]))
 
         # Quiet nets at the top, each between two screen or empty tracks
         quiet = [net for net in self.quiet if net in spans]
-        top = base + len(ends)
+        top = base + packed_count
         for number, net in enumerate(quiet):
             self.tracks[net] = top + 1 + 2 * number
             self.lines.append((net, self.tracks[net], *spans[net]))
