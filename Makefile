@@ -51,7 +51,7 @@ signoff: rebuild layout extracted
 pending:
 	@if [ -s signoff/pending ]; then echo "signoff/pending:"; cat signoff/pending; else echo "signoff/pending: no open row"; fi
 
-test: rebuild model
+test: rebuild model layout extracted
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
