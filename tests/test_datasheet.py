@@ -48,6 +48,14 @@ def test_place_reads_supply_and_samples():
     assert datasheet.place("slow temp=27 vdd=2.7") == ("slow", None, {"temp": 27.0, "vdd": 2.7})
     assert datasheet.place("tt sample 24") == ("tt", 24, {})
     assert datasheet.shown_place("slow temp=27 vdd=2.7") == "slow, 27 C, 2.7 V"
+    assert datasheet.place("slow only_case=2 sample 7") == ("slow", 7, {"only_case": 2.0})
+    assert datasheet.shown_place("slow only_case=2 sample 7") == "slow sample 7, only_case 2"
+
+
+@pytest.mark.parametrize("where", ["tt sample", "tt sample x", "tt sample 3 sample 4", "slow vdd=high", "slow 2.7"])
+def test_place_that_cannot_be_read_fails(where):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read the place"):
+        datasheet.place(where)
 
 
 # MISSING OR GARBLED TABLES

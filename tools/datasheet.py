@@ -22,7 +22,8 @@ NOISE_RECORD = ROOT / "build" / "model" / "noise_record.json"
 CORE_GDS = ROOT / "build" / "layout" / "vref_core.gds"
 OUT = ROOT / "doc" / "datasheet.md"
 HEADER = ["row", "where", "value", "unit", "netlist"]
-UNDRAWN = ("vref_amp", "vref_bias", "vref_startup")
+DRAWN = ("vref_core", "vref_amp", "vref_bias")
+UNDRAWN = ("vref_startup",)
 AREA_AIM_MM2 = 0.05
 
 # Gate, plate and resistor body areas leave out spacing, wells, guard rings and routing. The drawn
@@ -61,8 +62,13 @@ LABELS = {
     "function_tt": "Settled error from 1.200 V at code 8, through fast, low-power, fast",
     "model": "Model against transistors, -40 to 85 C, chosen code",
     "model_trim_span": "Trim span over the 16 codes, in % of the PTAT term at code 8",
-    "startup_offset_pos": "Start-up with +7 mV on the mirror (about 4 mV at the input), low-power",
-    "startup_offset_neg": "Start-up with -7 mV on the mirror (about 4 mV at the input), low-power",
+    "startup_offset_pos": "Start-up with 50 nA into OUTA (4.8 to 10.5 mV at the input), low-power",
+    "startup_offset_neg": "Start-up with 50 nA out of OUTA (4.8 to 10.5 mV at the input), low-power",
+    "startup_fast_mismatch": "Start-up to 0.5% from a 10 us ramp, fast, 20 mismatch samples at slow",
+    "startup_overshoot_lp": "Start-up overshoot in % of 1.200 V, low-power",
+    "startup_overshoot_fast": "Start-up overshoot in % of 1.200 V, fast",
+    "mode_step_mismatch": "VREF deviation on a mode change, 10 mismatch samples at slow and fast",
+    "line_dip_mismatch": "VREF deviation on that supply step, 10 mismatch samples at slow and fast",
     "startup_slow_ramp": "Settling after the end of a 10 ms ramp, low-power",
     "startup_dip": "Settling after a 50 us dip to 0.5 V, low-power",
     "line_dip": "VREF deviation on a 2.7 to 3.6 V supply step and back, 1 us edges",
@@ -132,22 +138,28 @@ def read_values(path):
 
 
 def place(where):
-    """Splits a sign-off place such as 'slow temp=27 vdd=2.7' or 'tt sample 4'."""
+    """Splits a sign-off place such as 'slow temp=27 vdd=2.7', 'tt sample 4' or
+    'slow only_case=2 sample 1'."""
     words = where.split()
     if not words:
         raise DatasheetError("a sign-off value has no place")
     sample = None
     settings = {}
     rest = words[1:]
-    if rest[:1] == ["sample"]:
-        if len(rest) < 2 or not rest[1].isdigit():
-            raise DatasheetError(f"cannot read the place {where!r}")
-        sample, rest = int(rest[1]), rest[2:]
-    for word in rest:
+    while rest:
+        word, rest = rest[0], rest[1:]
+        if word == "sample":
+            if sample is not None or not rest or not rest[0].isdigit():
+                raise DatasheetError(f"cannot read the place {where!r}")
+            sample, rest = int(rest[0]), rest[1:]
+            continue
         key, equals, text = word.partition("=")
         if not equals:
             raise DatasheetError(f"cannot read the place {where!r}")
-        settings[key] = float(text)
+        try:
+            settings[key] = float(text)
+        except ValueError:
+            raise DatasheetError(f"cannot read the place {where!r}") from None
     return words[0], sample, settings
 
 
@@ -155,7 +167,7 @@ def shown_place(where):
     corner, sample, settings = place(where)
     parts = [corner if sample is None else f"{corner} sample {sample}"]
     units = {"vdd": "V", "temp": "C"}
-    parts += [f"{value:g} {units.get(key, key)}" for key, value in settings.items()]
+    parts += [f"{value:g} {units[key]}" if key in units else f"{key} {value:g}" for key, value in settings.items()]
     return ", ".join(parts)
 
 
@@ -245,27 +257,37 @@ def run_name(config, report, path):
             f"{written:%Y-%m-%d %H:%M} UTC)")
 
 
+def drawn_cells(config_text):
+    return [cell["name"] for cell in config_text.get("cell", []) if cell.get("extracted")]
+
+
+def listed(names):
+    names = [name.removeprefix("vref_") for name in names]
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def source(config_text, netlist):
     if netlist == "layout":
         return "core alone, extracted"
-    drawn = [cell["name"] for cell in config_text.get("cell", []) if cell.get("extracted")]
+    drawn = drawn_cells(config_text)
     if netlist == "schematic":
-        return "transistors, extracted core" if "vref_core" in drawn else "transistors, schematic"
+        return f"transistors, {listed(drawn)} extracted" if drawn else "transistors, schematic"
     if netlist == "model":
         return "model"
     raise DatasheetError(f"unknown netlist {netlist!r} in a sign-off table")
 
 
 def drawn_text(config_text):
-    drawn = [cell["name"] for cell in config_text.get("cell", []) if cell.get("extracted")]
+    drawn = drawn_cells(config_text)
     schematic = [name for name in config_text.get("library", {}).get("cells", []) if name not in drawn]
-    if drawn != ["vref_core"]:
+    if not drawn:
         return ("In the first, every block is simulated as a schematic, so its rows say \"transistors, "
                 "schematic\". The second simulates the extracted core alone.")
-    return ("In the first, vref_core is simulated from its extracted layout and "
-            f"{', '.join(schematic[:-1])} and {schematic[-1]} as schematics with estimated wire loads, so its "
-            "rows say \"transistors, extracted core\". The second "
-            "simulates the extracted core alone.")
+    text = f"In the first, {listed(drawn)} are simulated from their extracted layouts"
+    if schematic:
+        text += f" and {listed(schematic)} as its schematic with estimated wire loads"
+    return (text + f", so its rows say \"transistors, {listed(drawn)} extracted\". The second simulates the "
+            "extracted core alone.")
 
 
 def number(value, unit):
@@ -481,7 +503,7 @@ def device_area(text, params=None):
 def circuit_area():
     params = spice_params((ROOT / "circuit" / "amp_sizes.spice").read_text())
     areas = {}
-    for name in UNDRAWN + ("vref_core",):
+    for name in UNDRAWN + DRAWN:
         path = ROOT / "circuit" / f"{name}.spice"
         if not path.is_file():
             raise DatasheetError(f"no {relative(path)}")
@@ -675,7 +697,15 @@ def area(reports, values):
     if not rules:
         raise DatasheetError("the core's sign-off table holds no layout_rules")
 
-    rows, total = [], core_um2
+    drawn_rows, total = [], 0.0
+    for name in DRAWN:
+        _, leaf_width, leaf_height = gds_box(ROOT / "build" / "layout" / f"{name}.gds")
+        leaf_um2 = leaf_width * leaf_height
+        devices = sum(areas[name].values())
+        total += leaf_um2
+        drawn_rows.append((name, f"{leaf_width:.2f} by {leaf_height:.2f}", f"{leaf_um2:,.0f}", f"{devices:,.0f}",
+                           f"{leaf_um2 / devices:.2f}"))
+    rows = []
     for name in UNDRAWN:
         kinds = areas[name]
         devices = sum(kinds.values())
@@ -689,15 +719,17 @@ def area(reports, values):
             + (f" (signoff reports {signoff_area:,.0f} um2)" if signoff_area else "")
             + f". Its own devices take {core_devices:,.0f} um2, so it is {core_um2 / core_devices:.2f} times "
             f"its device area. In the core's run the kit's DRC deck reports {drc}, LVS reports {lvs}, and our "
-            f"own LU.b and wide-metal spacing check finds {rules[0].value:g} violations.", "",
-            "The amplifier, bias and start-up are not drawn. Their area is an estimate from the devices in "
-            "their netlists (MOS gate W*L, cap_cmim W*L, resistor W*L over every leg, and the npn13G2 cell) "
-            f"times a placement factor of {PLACEMENT_FACTOR:g}, a little over the drawn core's own ratio, for "
-            "spacing, wells, guard rings and routing. Wire load capacitors are left out.", ""]
+            f"own LU.b and wide-metal spacing check finds {rules[0].value:g} violations. Each drawn leaf's "
+            "bounding box, from its GDS in `build/layout/`:", ""]
+    text += table(["block", "bounding box (um)", "area (um2)", "devices (um2)", "ratio"], drawn_rows)
+    text += ["", "The start-up is not drawn. Its area is an estimate from the devices in its netlist (MOS gate "
+             "W*L, cap_cmim W*L, resistor W*L over every leg, and the npn13G2 cell) times a placement factor of "
+             f"{PLACEMENT_FACTOR:g}, a little over the drawn core's own ratio, for spacing, wells, guard rings and "
+             "routing. Wire load capacitors are left out.", ""]
     text += table(["block", "MOS (um2)", "MIM (um2)", "resistors (um2)", "npn (um2)", "devices (um2)",
                    f"x {PLACEMENT_FACTOR:g} (um2)"], rows)
     verdict = "under" if total / 1e6 < AREA_AIM_MM2 else "over"
-    text += ["", f"With the drawn core the total is about {total / 1e6:.4f} mm2, {verdict} the architecture's aim "
+    text += ["", f"With the drawn leaves the total is about {total / 1e6:.4f} mm2, {verdict} the architecture's aim "
              f"of {AREA_AIM_MM2} mm2 (geode-vref architecture, Budgets). The blocks are placed beside the core, "
              "and the top-level routing between them is not counted.", ""]
     return text

@@ -39,34 +39,42 @@ The circuit is four hand-written SPICE subcircuits in `circuit/`, joined by `cir
 
 ## Results
 
-The figures below come from `signoff run signoff/vref.toml` and `signoff run signoff/vref_core.toml` as `.ci/run` runs them, at the typical, slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives) corners, with 30 fixed-seed mismatch samples at typical. Every figure is from transistors with the extracted core (the drawn core from its Magic extraction, the amplifier, bias and start-up from their schematics with estimated wire loads), except the two model rows, which compare the model fitted to runs of the blocks with the transistors.
+The figures below come from `signoff run signoff/vref.toml` as `.ci/run` ran it on a clean clone of this state, at the typical, slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives) corners, with 30 fixed-seed mismatch samples at typical and 10 or 20 at slow and fast where a row says so. Every figure is from transistors with the core, the amplifier and the bias extracted from their drawn layouts and the start-up as its schematic with estimated wire loads (signoff therefore says "met on the schematic"), except the model rows, which compare the model fitted to runs of the blocks with the transistors.
 
 | row | limit | typical | worst, where | status |
 |---|---|---|---|---|
-| box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 7.26 ppm/C, code 7 | 7.97 ppm/C, slow, code 4 | met |
-| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 8.85 ppm/C, sample 9; codes 1 to 13, no end code | met |
+| box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 7.19 ppm/C, code 7 | 7.98 ppm/C, slow | met |
+| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 8.55 ppm/C, sample 18 | met |
 | VREF before trim, code 8, 27 C (vref_untrimmed) | 1.176 to 1.224 V | 1.2057 V | 1.2013 to 1.2131 V over process and supply | met |
 | noise 0.1 to 10 Hz, low-power (noise_lp) | at most 25 uVrms | 9.03 uVrms | 12.9 uVrms, fast | met |
-| noise stretch, low-power and fast | at most 15 uVrms | 9.03 and 9.25 uVrms | 12.9 and 13.8 uVrms, fast | met (stretch) |
+| noise stretch, low-power and fast | at most 15 uVrms | 9.03 and 9.26 uVrms | 12.9 and 13.8 uVrms, fast | met (stretch) |
 | supply current, low-power (iq_lp) | at most 6 uA | 3.89 uA | | met |
 | supply current, fast (iq_fast) | at most 30 uA | 13.5 uA | | met |
-| rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 89.5 and 89.0 dB | 86.7 and 85.6 dB, fast | met |
-| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 31.3 us | 41.0 us, slow | met |
-| start-up to 0.5%, fast (startup_fast) | at most 40 us | 29.4 us | 39.1 us, slow | met |
-| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 76.9 and 78.3 deg | 67.7 and 69.3 deg, slow | met |
+| rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 89.5 and 89.0 dB | 86.6 and 85.5 dB, fast | met |
+| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 34.6 us | 72.8 us, slow | met |
+| start-up to 0.5%, fast (startup_fast) | at most 40 us | 27.2 us | 37.5 us, slow | met |
+| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 77.0 and 79.0 deg | 67.8 and 70.0 deg, slow | met |
 | settled error through ramp, fast, low-power, fast (function_tt, function) | at most 2% | 0.48% | 0.77%, slow | met |
-| model against transistors, -40 to 85 C at the chosen code (model) | at most 1.5 mV | 0.24 mV, code 7 | 0.24 mV, typical (0.13 slow, 0.18 fast) | met |
+| model against transistors, -40 to 85 C at the chosen code (model) | at most 1.5 mV | 0.24 mV | 0.24 mV, typical (0.13 slow, 0.18 fast) | met |
 | trim span of the fitted model (model_trim_span, our own) | 6 to 11% of the PTAT term | 9.49% | 9.47 to 9.50% | met |
-| start-up with +7 mV and -7 mV on the mirror, 10 ms ramp, dip (our own rows) | at most 400 us | 31.5, 31.0, 0 and 9.4 us | 41.6, 40.7, 0 and 11.5 us, slow | met |
-| mode step (mode_step, our own) | at most 12 mV | 7.2 mV | 10.0 mV, fast | met |
-| supply step 2.7 to 3.6 V and back, 1 us edges (line_dip, line_recover, our own) | at most 24 mV, 20 us | 15.0 mV, 3.7 us | 21.5 mV, 5.6 us, slow | met |
+| start-up with 50 nA into and out of OUTA, 10 ms ramp, dip (our own rows) | at most 400 us | 37.0, 41.2, 0 and 24.8 us | 87.1, 92.0 us, slow; 24.8 us, tt | met |
+| fast-mode start-up, 20 mismatch samples at slow (startup_fast_mismatch, our own) | at most 40 us | | 34.0 to 43.9 us, 3 over | missed, pending |
+| start-up overshoot, low-power and fast (startup_overshoot_lp, _fast, our own) | at most 5% of 1.200 V | 11.9 and 11.8% | 3.9% at fast, 7.5 and 7.8% at slow | missed, pending |
+| mode step (mode_step, our own) | at most 12 mV | 6.5 mV | 8.5 mV, fast | met |
+| mode step, 10 mismatch samples at slow and fast (mode_step_mismatch, our own) | at most 12 mV | | 4.6 to 22.4 mV, 8 of 20 over | missed, pending |
+| supply step 2.7 to 3.6 V and back, 1 us edges (line_dip, line_recover, our own) | at most 24 mV, 20 us | 17.0 mV, 3.9 us | 24.3 mV, 11.0 us, slow | dip missed, pending |
+| supply step, 10 mismatch samples at slow and fast (line_dip_mismatch, our own) | at most 24 mV | | 16.1 to 26.3 mV, 4 of 20 over | missed, pending |
 
-The drawn core alone (`signoff/vref_core.toml`, kind analog) has no DRC error in the kit's KLayout deck, matches its netlist in LVS, and takes 26,246 um² (185 by 142 um). Its own rows, on the extracted core:
+Each drawn leaf alone, from its configuration of kind analog in the same run (DRC in the kit's KLayout deck, LVS by Magic and netgen, its row on its extraction with the other leaves as schematics, and our own rule check):
 
-| row | limit | typical | slow | fast |
-|---|---|---|---|---|
-| box coefficient of the pair's balance after trim (core_tc) | at most 60 ppm/C | 7.26 ppm/C, code 7 | 7.94 ppm/C, code 4 | 6.39 ppm/C, code 8 |
-| LU.b and wide-metal spacing violations (layout_rules, our own) | 0 | 0 | | |
+| leaf, configuration | area | row | limit | typical | slow | fast | layout_rules | verdict |
+|---|---|---|---|---|---|---|---|---|
+| vref_core, `signoff/vref_core.toml` | 26,246 um² | core_tc | at most 60 ppm/C | 7.26 | 7.94 | 6.39 | 0 | SIGNOFF PASS |
+| vref_amp, `signoff/vref_amp.toml` | 50,931 um² | amp_pm (fast-mode margin) | at least 55 deg | 82.5 | 73.9 | 92.9 | 0 | SIGNOFF PASS |
+| vref_bias, `signoff/vref_bias.toml` | 8,649 um² | bias_startup (low-power start-up) | at most 400 us | 33.3 | 74.0 | 18.9 | 0 | SIGNOFF PASS |
+| vref_startup, `signoff/vref_startup.toml` | not drawn | startup_fast, on its schematic | at most 40 us | 27.0 | 28.4 | 23.5 | | SIGNOFF OPEN |
+
+The core's own row is the box coefficient of its pair's balance after trim, with the core fed from the bench. Its layout fault (a centre-site strap drawn one row low) is caught by LVS, and the faults of `signoff/vref.toml` (the flicker fit's three, the trim unit length and the amplifier's Rz length) are all caught in the same run.
 
 The model's 0.1 to 10 Hz noise records (`make noise-record`, 300 s each, seeds 1 and 2, fitted at typical in the same sign-off run) give 58.0 uV peak to peak in low-power mode and 76.3 uV in fast mode, model figures. The datasheet, `doc/datasheet.md`, holds the electrical characteristics, the trim table, the model's parameters at each corner, the area and the main curves, and `make datasheet` writes it from the last sign-off run.
 

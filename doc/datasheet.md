@@ -8,7 +8,16 @@ The IP holds no logic. LP and TRIM[3:0] are static VDD-level CMOS inputs that th
 
 ## Source of the figures
 
-The tables come from `signoff run signoff/vref.toml` (signoff 1.6c, configuration vref, verdict PASS, report written 2026-12-25 17:45 UTC) and `signoff run signoff/vref_core.toml` (signoff 1.6c, configuration vref_core, verdict PASS, report written 2026-12-25 17:46 UTC). In the first, vref_core is simulated from its extracted layout and vref_amp, vref_bias and vref_startup as schematics with estimated wire loads, so its rows say "transistors, extracted core". The second simulates the extracted core alone.
+The tables come from `signoff run signoff/vref.toml` (signoff 1.6c, configuration vref, verdict OPEN, report written 2026-12-26 00:37 UTC) and `signoff run signoff/vref_core.toml` (signoff 1.6c, configuration vref_core, verdict PASS, report written 2026-12-26 00:39 UTC). In the first, core, amp and bias are simulated from their extracted layouts and startup as its schematic with estimated wire loads, so its rows say "transistors, core, amp and bias extracted". The second simulates the extracted core alone.
+
+The verdict is open because these items stand on the pending list:
+
+- startup_fast_mismatch: fast-mode start-up at slow takes 37.5 us nominal and 34.0 to 43.9 us over the 20 samples, 3 over 40 us (core, amplifier and bias extracted, start-up schematic; signoff sim signoff/vref.toml startup --corner slow --samples 20); the amplifier's power-up preset brought the schematic figure from 37.7 to 29.2 us, and the extractions added 8 us; the VREF kick still runs until RUN while the bias comes up
+- startup_overshoot_lp: VREF overshoots by 11.9% of 1.200 V in low-power start-up at tt and 7.5% at slow against 5% (3.9% at fast; core, amplifier and bias extracted); the VREF kick does not end at a VREF level yet
+- startup_overshoot_fast: VREF overshoots by 11.8% in fast-mode start-up at tt and 7.8% at slow against 5% (3.9% at fast, extracted leaves), as for low-power
+- line_dip: the supply step at slow moves VREF by 24.3 mV against 24 mV with all three leaves extracted (22.6 mV with the amplifier and bias as schematics); the amplifier's and the bias's shields took it from 59.8 mV, and what is left of PG's and NB's coupling lies in the devices themselves (note on the bias's coupling)
+- mode_step_mismatch: 10 fixed-seed samples at fast give 4.6 to 22.4 mV, 6 over 12 mV (nominal 8.5 mV); a designed order of the two mode ramps raises the step in either direction (note on the mode step's skew), and slower ramps with larger sources left half the samples over
+- line_dip_mismatch: 10 fixed-seed samples at slow give 21.5 to 26.3 mV, 4 over 24 mV (signoff sim signoff/vref.toml line --corner slow --samples 10, extracted leaves); the nominal figure itself is 24.3 mV
 
 ## Pins
 
@@ -36,28 +45,33 @@ Least and greatest are over the corners (and supplies where a row sets them), an
 
 | parameter | least | typical | greatest | unit | limit | source |
 |---|---|---|---|---|---|---|
-| Box coefficient after trim, -40 to 85 C | 6.641 (fast) | 7.256 | 7.972 (slow) | ppm/C | at most 60 | transistors, extracted core |
-| Box coefficient after trim, 30 mismatch samples at typical | 6.252 (tt sample 25) | 7.435 (mean of 30) | 8.853 (tt sample 9) | ppm/C | at most 100 | transistors, extracted core |
-| VREF before trim, code 8, 27 C, 2.7 to 3.6 V | 1.2013 (fast, 27 C, 3.6 V) | 1.2057 | 1.2131 (slow, 27 C, 2.7 V) | V | 1.176 to 1.224 | transistors, extracted core |
-| Noise 0.1 to 10 Hz, low-power, 10 pF (.noise) | 6.443 (slow) | 9.026 | 12.95 (fast) | uVrms | at most 25; stretch at most 15 | transistors, extracted core |
-| Noise 0.1 to 10 Hz, fast, 10 pF (.noise) | 6.438 (slow) | 9.253 | 13.8 (fast) | uVrms | stretch at most 15 | transistors, extracted core |
-| Supply current, low-power, 3.3 V, 27 C | 3.89 (tt) | 3.89 | 3.89 (tt) | uA | at most 6 | transistors, extracted core |
-| Supply current, fast, 3.3 V, 27 C | 13.49 (tt) | 13.49 | 13.49 (tt) | uA | at most 30 | transistors, extracted core |
-| Supply rejection at 100 Hz, low-power | 86.66 (fast) | 89.52 | 89.52 (tt) | dB | at least 40 | transistors, extracted core |
-| Supply rejection at 100 Hz, fast | 85.55 (fast) | 89.02 | 89.02 (tt) | dB | at least 40 | transistors, extracted core |
-| Start-up to 0.5% from a 10 us ramp, low-power | 27.66 (fast) | 31.26 | 41 (slow) | us | at most 400 | transistors, extracted core |
-| Start-up to 0.5% from a 10 us ramp, fast | 25.48 (fast) | 29.4 | 39.12 (slow) | us | at most 40 | transistors, extracted core |
-| Phase margin with 10 pF, low-power | 67.68 (slow) | 76.94 | 84.86 (fast) | deg | at least 55 | transistors, extracted core |
-| Phase margin with 10 pF, fast | 69.29 (slow) | 78.25 | 89 (fast) | deg | at least 55 | transistors, extracted core |
-| Settled error from 1.200 V at code 8, through fast, low-power, fast | 0.03058 (fast) | 0.4776 | 0.7678 (slow) | % | at most 2 | transistors, extracted core |
-| Model against transistors, -40 to 85 C, chosen code | 0.1329 (slow) | 0.2416 | 0.2416 (tt) | mV | at most 1.5 | model, fitted to the extracted core |
-| Start-up with +7 mV on the mirror (about 4 mV at the input), low-power | 27.71 (fast) | 31.45 | 41.59 (slow) | us | own: at most 400 | transistors, extracted core |
-| Start-up with -7 mV on the mirror (about 4 mV at the input), low-power | 27.79 (fast) | 31.04 | 40.73 (slow) | us | own: at most 400 | transistors, extracted core |
-| Settling after the end of a 10 ms ramp, low-power | 0 (tt) | 0 | 0 (tt) | us | own: at most 400 | transistors, extracted core |
-| Settling after a 50 us dip to 0.5 V, low-power | 7.965 (fast) | 9.443 | 11.52 (slow) | us | own: at most 400 | transistors, extracted core |
-| VREF deviation on a 2.7 to 3.6 V supply step and back, 1 us edges | 14.96 (tt) | 14.96 | 21.53 (slow) | mV | own: at most 24 | transistors, extracted core |
-| Recovery to 0.5% after that supply step | 3.014 (fast) | 3.712 | 5.612 (slow) | us | own: at most 20 | transistors, extracted core |
-| VREF deviation on a mode change | 6.927 (slow) | 7.248 | 9.98 (fast) | mV | own: at most 12 | transistors, extracted core |
+| Box coefficient after trim, -40 to 85 C | 6.673 (fast) | 7.19 | 7.983 (slow) | ppm/C | at most 60 | transistors, core, amp and bias extracted |
+| Box coefficient after trim, 30 mismatch samples at typical | 5.738 (tt sample 5) | 7.344 (mean of 30) | 8.552 (tt sample 18) | ppm/C | at most 100 | transistors, core, amp and bias extracted |
+| VREF before trim, code 8, 27 C, 2.7 to 3.6 V | 1.2013 (fast, 27 C, 3.6 V) | 1.2057 | 1.2131 (slow, 27 C, 2.7 V) | V | 1.176 to 1.224 | transistors, core, amp and bias extracted |
+| Noise 0.1 to 10 Hz, low-power, 10 pF (.noise) | 6.443 (slow) | 9.026 | 12.95 (fast) | uVrms | at most 25; stretch at most 15 | transistors, core, amp and bias extracted |
+| Noise 0.1 to 10 Hz, fast, 10 pF (.noise) | 6.439 (slow) | 9.255 | 13.81 (fast) | uVrms | stretch at most 15 | transistors, core, amp and bias extracted |
+| Supply current, low-power, 3.3 V, 27 C | 3.891 (tt) | 3.891 | 3.891 (tt) | uA | at most 6 | transistors, core, amp and bias extracted |
+| Supply current, fast, 3.3 V, 27 C | 13.53 (tt) | 13.53 | 13.53 (tt) | uA | at most 30 | transistors, core, amp and bias extracted |
+| Supply rejection at 100 Hz, low-power | 86.62 (fast) | 89.47 | 89.47 (tt) | dB | at least 40 | transistors, core, amp and bias extracted |
+| Supply rejection at 100 Hz, fast | 85.52 (fast) | 89.01 | 89.01 (tt) | dB | at least 40 | transistors, core, amp and bias extracted |
+| Start-up to 0.5% from a 10 us ramp, low-power | 20.09 (fast) | 34.64 | 72.8 (slow) | us | at most 400 | transistors, core, amp and bias extracted |
+| Start-up to 0.5% from a 10 us ramp, fast | 25.47 (fast) | 27.17 | 37.5 (slow) | us | at most 40 | transistors, core, amp and bias extracted |
+| Phase margin with 10 pF, low-power | 67.77 (slow) | 77 | 84.94 (fast) | deg | at least 55 | transistors, core, amp and bias extracted |
+| Phase margin with 10 pF, fast | 69.98 (slow) | 78.95 | 89.58 (fast) | deg | at least 55 | transistors, core, amp and bias extracted |
+| Settled error from 1.200 V at code 8, through fast, low-power, fast | 0.03017 (fast) | 0.4774 | 0.7678 (slow) | % | at most 2 | transistors, core, amp and bias extracted |
+| Model against transistors, -40 to 85 C, chosen code | 0.1327 (slow) | 0.241 | 0.241 (tt) | mV | at most 1.5 | model, fitted to the extracted core |
+| Start-up with 50 nA into OUTA (4.8 to 10.5 mV at the input), low-power | 20.72 (fast) | 36.97 | 87.12 (slow) | us | own: at most 400 | transistors, core, amp and bias extracted |
+| Start-up with 50 nA out of OUTA (4.8 to 10.5 mV at the input), low-power | 22.23 (fast) | 41.16 | 92.02 (slow) | us | own: at most 400 | transistors, core, amp and bias extracted |
+| Settling after the end of a 10 ms ramp, low-power | 0 (tt) | 0 | 0 (tt) | us | own: at most 400 | transistors, core, amp and bias extracted |
+| Settling after a 50 us dip to 0.5 V, low-power | 14.49 (fast) | 24.84 | 24.84 (tt) | us | own: at most 400 | transistors, core, amp and bias extracted |
+| Start-up to 0.5% from a 10 us ramp, fast, 20 mismatch samples at slow | 33.99 (slow sample 16, only_case 2) | 37.22 (mean of 20) | 43.86 (slow sample 15, only_case 2) | us | own: at most 40 | transistors, core, amp and bias extracted |
+| Start-up overshoot in % of 1.200 V, low-power | 3.942 (fast) | 11.87 | 11.87 (tt) | % | own: at most 5 | transistors, core, amp and bias extracted |
+| Start-up overshoot in % of 1.200 V, fast | 3.906 (fast) | 11.75 | 11.75 (tt) | % | own: at most 5 | transistors, core, amp and bias extracted |
+| VREF deviation on a 2.7 to 3.6 V supply step and back, 1 us edges | 16.48 (fast) | 16.99 | 24.28 (slow) | mV | own: at most 24 | transistors, core, amp and bias extracted |
+| Recovery to 0.5% after that supply step | 3.093 (fast) | 3.938 | 10.97 (slow) | us | own: at most 20 | transistors, core, amp and bias extracted |
+| VREF deviation on a mode change | 6.009 (slow) | 6.523 | 8.455 (fast) | mV | own: at most 12 | transistors, core, amp and bias extracted |
+| VREF deviation on a mode change, 10 mismatch samples at slow and fast | 4.616 (fast sample 4) | 11.89 (mean of 20) | 22.41 (fast sample 7) | mV | own: at most 12 | transistors, core, amp and bias extracted |
+| VREF deviation on that supply step, 10 mismatch samples at slow and fast | 16.07 (fast sample 4) | 20.18 (mean of 20) | 26.29 (slow sample 1) | mV | own: at most 24 | transistors, core, amp and bias extracted |
 | Trim span over the 16 codes, in % of the PTAT term at code 8 | 9.471 (fast) | 9.493 | 9.498 (slow) | % | own: 6 to 11 | model, fitted to the extracted core |
 | Core alone, box coefficient of the pair's balance after trim | 6.395 (fast) | 7.256 | 7.941 (slow) | ppm/C | at most 60 | core alone, extracted |
 
@@ -67,38 +81,42 @@ Codes change only R2, so each step moves the PTAT term. The trim bench sweeps al
 
 | code | VREF at 27 C (V) | box coefficient (ppm/C) |
 |---|---|---|
-| 0 | 1.17820 | 67.55 |
-| 1 | 1.18156 | 57.72 |
-| 2 | 1.18501 | 47.47 |
-| 3 | 1.18837 | 37.76 |
-| 4 | 1.19192 | 27.06 |
-| 5 | 1.19528 | 18.27 |
-| 6 | 1.19873 | 10.51 |
-| **7** (chosen) | 1.20209 | 7.26 |
-| 8 | 1.20573 | 13.77 |
-| 9 | 1.20909 | 22.33 |
-| 10 | 1.21254 | 32.19 |
-| 11 | 1.21590 | 41.46 |
-| 12 | 1.21945 | 51.63 |
-| 13 | 1.22281 | 60.79 |
-| 14 | 1.22626 | 70.44 |
-| 15 | 1.22962 | 79.50 |
+| 0 | 1.17820 | 67.56 |
+| 1 | 1.18156 | 57.74 |
+| 2 | 1.18501 | 47.49 |
+| 3 | 1.18837 | 37.78 |
+| 4 | 1.19192 | 27.08 |
+| 5 | 1.19528 | 18.28 |
+| 6 | 1.19873 | 10.53 |
+| **7** (chosen) | 1.20209 | 7.19 |
+| 8 | 1.20573 | 13.76 |
+| 9 | 1.20909 | 22.37 |
+| 10 | 1.21254 | 32.17 |
+| 11 | 1.21590 | 41.44 |
+| 12 | 1.21945 | 51.61 |
+| 13 | 1.22281 | 60.77 |
+| 14 | 1.22626 | 70.42 |
+| 15 | 1.22962 | 79.48 |
 
-The codes span 51.4 mV at 27 C. tt chooses code 7, slow chooses code 4, fast chooses code 8. The 30 mismatch samples choose codes 1 to 13, none of them at an end code.
+The codes span 51.4 mV at 27 C. tt chooses code 7, slow chooses code 4, fast chooses code 8. The 30 mismatch samples choose codes 1 to 12, none of them at an end code.
 
 ## Area
 
-The drawn core (vref_core, `build/layout/vref_core.gds`) measures 185.05 by 141.83 um, 26,246 um2 in its bounding box (signoff reports 26,246 um2). Its own devices take 11,182 um2, so it is 2.35 times its device area. In the core's run the kit's DRC deck reports no violation, LVS reports 228 devices and 12 ports match, and our own LU.b and wide-metal spacing check finds 0 violations.
+The drawn core (vref_core, `build/layout/vref_core.gds`) measures 185.05 by 141.83 um, 26,246 um2 in its bounding box (signoff reports 26,246 um2). Its own devices take 11,182 um2, so it is 2.35 times its device area. In the core's run the kit's DRC deck reports no violation, LVS reports 228 devices and 12 ports match, and our own LU.b and wide-metal spacing check finds 0 violations. Each drawn leaf's bounding box, from its GDS in `build/layout/`:
 
-The amplifier, bias and start-up are not drawn. Their area is an estimate from the devices in their netlists (MOS gate W*L, cap_cmim W*L, resistor W*L over every leg, and the npn13G2 cell) times a placement factor of 2.5, a little over the drawn core's own ratio, for spacing, wells, guard rings and routing. Wire load capacitors are left out.
+| block | bounding box (um) | area (um2) | devices (um2) | ratio |
+|---|---|---|---|---|
+| vref_core | 185.05 by 141.83 | 26,246 | 11,182 | 2.35 |
+| vref_amp | 241.87 by 210.57 | 50,931 | 13,499 | 3.77 |
+| vref_bias | 130.24 by 66.41 | 8,649 | 3,291 | 2.63 |
+
+The start-up is not drawn. Its area is an estimate from the devices in its netlist (MOS gate W*L, cap_cmim W*L, resistor W*L over every leg, and the npn13G2 cell) times a placement factor of 2.5, a little over the drawn core's own ratio, for spacing, wells, guard rings and routing. Wire load capacitors are left out.
 
 | block | MOS (um2) | MIM (um2) | resistors (um2) | npn (um2) | devices (um2) | x 2.5 (um2) |
 |---|---|---|---|---|---|---|
-| vref_amp | 3,769 | 7,193 | 608 | 0 | 11,570 | 28,924 (estimate) |
-| vref_bias | 1,353 | 900 | 990 | 48 | 3,291 | 8,227 (estimate) |
 | vref_startup | 432 | 25 | 0 | 0 | 457 | 1,142 (estimate) |
 
-With the drawn core the total is about 0.0645 mm2, over the architecture's aim of 0.05 mm2 (geode-vref architecture, Budgets). The blocks are placed beside the core, and the top-level routing between them is not counted.
+With the drawn leaves the total is about 0.0870 mm2, over the architecture's aim of 0.05 mm2 (geode-vref architecture, Budgets). The blocks are placed beside the core, and the top-level routing between them is not counted.
 
 ## Model
 
@@ -111,25 +129,25 @@ with Tnom of 300.15 K, behind one pole and an output resistance in each mode, an
 
 | parameter | unit | meaning | tt | slow | fast |
 |---|---|---|---|---|---|
-| vg0 | V | bandgap at 0 K of VBE1's line | 1.0056 | 1.0041 | 1.0060 |
+| vg0 | V | bandgap at 0 K of VBE1's line | 1.0056 | 1.0041 | 1.0059 |
 | vbe0 | V | VBE1 at 27 C (Q1's 16 units at 0.5 uA) | 0.5736 | 0.5815 | 0.5675 |
-| xti |  | curvature of VBE1 | 1.404 | 1.425 | 1.412 |
+| xti |  | curvature of VBE1 | 1.405 | 1.426 | 1.413 |
 | ratio |  | R2/R1 at code 0 | 4.1604 | 4.1461 | 4.1811 |
 | unit |  | one trim unit of R2, over R1 | 0.02764 | 0.02756 | 0.02771 |
 | divider |  | Ra/Rb | 0.15385 | 0.15385 | 0.15385 |
-| offset | mV | offset at VREF from the amplifier, at 27 C | -0.010 | -0.004 | -0.023 |
-| rout_lp | Ohm | output resistance, low-power | 36.1 | 37.2 | 38.5 |
+| offset | mV | offset at VREF from the amplifier, at 27 C | -0.012 | -0.004 | -0.028 |
+| rout_lp | Ohm | output resistance, low-power | 36.4 | 37.5 | 38.8 |
 | rout_fast | Ohm | output resistance, fast | 8.0 | 6.7 | 10.3 |
 | pole_lp | kHz | output pole, low-power | 158 | 100 | 316 |
-| pole_fast | kHz | output pole, fast | 1413 | 1000 | 1995 |
+| pole_fast | kHz | output pole, fast | 1585 | 1259 | 1995 |
 | white_lp | nV/rtHz | white noise, low-power | 658 | 578 | 722 |
 | white_fast | nV/rtHz | white noise, fast | 646 | 571 | 704 |
 | flicker_lp | uV/rtHz | flicker noise at 1 Hz, low-power | 4.06 | 2.81 | 5.92 |
-| flicker_fast | uV/rtHz | flicker noise at 1 Hz, fast | 4.16 | 2.80 | 6.31 |
+| flicker_fast | uV/rtHz | flicker noise at 1 Hz, fast | 4.16 | 2.80 | 6.32 |
 | flicker_exp_lp |  | flicker exponent, low-power | 1.084 | 1.072 | 1.096 |
 | flicker_exp_fast |  | flicker exponent, fast | 1.103 | 1.086 | 1.117 |
 | code |  | code that the model chooses | 7 | 4 | 8 |
-| error | mV | largest difference from the transistors, -40 to 85 C | 0.242 | 0.133 | 0.177 |
+| error | mV | largest difference from the transistors, -40 to 85 C | 0.241 | 0.133 | 0.180 |
 
 Records too long for CI come from the model. `make noise-record` takes the model fitted at tt to the extracted core (`build/signoff/vref/spec/model/tt`, code 7), feeds it a seeded record of 300 s whose density is the fitted white and flicker noise, and reads VREF through a first-order high-pass at 0.1 Hz and a fourth-order low-pass at 10 Hz. Peak to peak is the largest over 10 s windows after 10 s of settling. These are model figures, from one record each.
 
