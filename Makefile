@@ -121,7 +121,7 @@ build/layout/%.extracted.spice: build/layout/%.gds layout/extracted.py layout/ex
 	signoff extract layout/extract.toml $*
 	$(PYTHON) layout/extracted.py build/extracted/$*.spice $@ $(if $(filter vref_amp,$*),--without-npn)
 
-layout-png: doc/img/vref_core_layout.png
+layout-png: $(patsubst %,doc/img/%_layout.png,$(DRAWN))
 
-doc/img/vref_core_layout.png: build/layout/vref_core.gds tools/layout_png.py
+doc/img/%_layout.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py --width 700 $< $@

@@ -36,6 +36,8 @@ The circuit is four hand-written SPICE subcircuits in `circuit/`, joined by `cir
 `vref_core`, `vref_amp` and `vref_bias` are drawn, each by a short gdstk script (`layout/vref_core.py`, `layout/vref_amp.py`, `layout/vref_bias.py`) that places the kit's npn13G2 cell and the kit's KLayout PCells (made one at a time by `layout/devices.py`) and wires the cell, taking every size from the netlist; the scripts share the netlist reader, the device calls and the channel wiring of `layout/parts.py`. In the core the 144 npn units form a 3×3 common centroid of 16-unit sites with Q1 on the centre site and a ring of dummy units; R1, R2 and the trim units are one interleaved rppd array, RC1 and RC2 interleaved rhigh strips, the divider one rhigh array and the input pair an ABBA row, each with dummies. In the amplifier the mirror and its degeneration strips form a common centroid with dummies, every stage's fast-mode units sit beside its always-on units in arrays with dummies at the ends, the Miller cap is two MIMs, and IBT and IBO run between VDD shields. In the bias xp3, xp4, xp5 and xpv's units form one row and xn1 and xn5 another, with PG, IBT and IBO between VDD shields. Every bench of the whole reference simulates the three extractions. `vref_startup` is not drawn yet: its 270 um and 100 um pMOS must become series units of 10 um first, and with them the startup bench's transients stop (`signoff/pending`), so it is simulated as its schematic with estimated wire loads.
 
 ![Drawn core](doc/img/vref_core_layout.png)
+![Drawn amplifier](doc/img/vref_amp_layout.png)
+![Drawn bias](doc/img/vref_bias_layout.png)
 
 ## Results
 
@@ -100,7 +102,7 @@ While designing, `make bench BENCH=noise MODE=fast CORNER=slow TEMP=-40` runs on
 | `make op` | writes the typical operating point that the sizing reads to `build/op/tt.txt` |
 | `make layout` | draws the core, the amplifier and the bias into `build/layout/CELL.gds` |
 | `make extracted` | extracts each drawn leaf with Magic (`signoff extract layout/extract.toml CELL`) and writes the netlist that every bench simulates, `build/layout/CELL.extracted.spice`, with the schematic's `selft=0` on each npn13G2 and the shorted dummies left out |
-| `make layout-png` | writes the picture of the drawn core, `doc/img/vref_core_layout.png` |
+| `make layout-png` | writes the pictures of the drawn leaves, `doc/img/CELL_layout.png` |
 | `make model` | compiles the Verilog-A model into `build/model/vref.osdi` for ngspice (`pre_osdi`) |
 | `make noise-record` | writes 0.1 to 10 Hz noise records of the model in both modes (300 s, seeds 1 and 2) and their peak-to-peak figures to `build/model/noise_record.json`, from the last sign-off run's fit at typical or, without one, from a fresh run of the model bench |
 | `make datasheet` | writes `doc/datasheet.md` from the last sign-off run's tables in `build/signoff/` (running `signoff run` first where they are missing), with the trim table, the area and the curves that `make plots` draws on the extracted core |
