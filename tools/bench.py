@@ -17,8 +17,9 @@ MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 MODES = {"lp": "1", "fast": "0"}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Transient op started", re.M)
-SETTLED_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Transient op failed", re.M)
+FAILED = r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Transient op failed"
+ERROR = re.compile(FAILED + "|Transient op started", re.M)
+SETTLED_ERROR = re.compile(FAILED, re.M)
 
 
 class BenchError(RuntimeError):
@@ -92,6 +93,11 @@ def leaf_paths(leaves):
     return resolved
 
 
+def leaf_label(leaves):
+    """The part of a run's folder name that tells which leaves are not schematics."""
+    return "".join(f"-{cell.removeprefix('vref_')}" for cell in sorted(leaves or {}))
+
+
 def with_leaves(folder, leaves):
     """Writes a copy of the whole reference that includes other netlists of its leaves, such as the
     extracted ones, and returns its path."""
@@ -110,7 +116,7 @@ def command(bench, corner_name="tt", temp=None, vdd=None, folder=None, passives=
     """Runs a command bench, such as bench/model.py, with the settings that signoff gives it."""
     script = ROOT / "bench" / f"{bench}.py"
     label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, passives) if part is not None)
-    label += "".join(f"-{cell.removeprefix('vref_')}" for cell in sorted(leaves or {}))
+    label += leaf_label(leaves)
     folder = Path(folder or ROOT / "build" / "bench" / label)
     folder.mkdir(parents=True, exist_ok=True)
     supply = corner(corner_name)["vdd"] if vdd is None else vdd
@@ -144,7 +150,7 @@ def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, de
     if not deck.exists():
         raise BenchError(f"no bench deck {deck}")
     label = "-".join(str(part) for part in (bench, corner_name, temp, vdd, mode, passives) if part is not None)
-    label += "".join(f"-{cell.removeprefix('vref_')}" for cell in sorted(leaves or {}))
+    label += leaf_label(leaves)
     folder = Path(folder or ROOT / "build" / "bench" / label)
     folder.mkdir(parents=True, exist_ok=True)
 
