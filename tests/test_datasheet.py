@@ -206,3 +206,18 @@ def test_missing_or_garbled_model_run_fails(tmp_path):
     model_record(tmp_path, "fast", ratio="four")
     with pytest.raises(DatasheetError, match="garbled"):
         datasheet.read_model_runs(["tt", "fast"], tmp_path)
+
+
+# OPENING
+def test_opening_names_each_drawn_block_as_drawn(monkeypatch):
+    monkeypatch.setattr(datasheet, "DRAWN", ("vref_core", "vref_amp", "vref_bias"))
+    monkeypatch.setattr(datasheet, "UNDRAWN", ("vref_startup",))
+    opening = datasheet.introduction()[0]
+    assert "The core, amplifier and bias are drawn and the start-up is not drawn yet." in opening
+    assert "undrawn" not in opening
+
+
+def test_opening_with_every_block_drawn(monkeypatch):
+    monkeypatch.setattr(datasheet, "DRAWN", ("vref_core", "vref_amp", "vref_bias", "vref_startup"))
+    monkeypatch.setattr(datasheet, "UNDRAWN", ())
+    assert "The core, amplifier, bias and start-up are drawn." in datasheet.introduction()[0]

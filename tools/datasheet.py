@@ -604,10 +604,22 @@ def table(head, rows):
     return lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
 
 
+BLOCK_NAMES = {"vref_core": "core", "vref_amp": "amplifier", "vref_bias": "bias", "vref_startup": "start-up"}
+
+
+def layout_state():
+    drawn = listed([BLOCK_NAMES[name] for name in DRAWN])
+    text = f"The {drawn} are drawn" if len(DRAWN) > 1 else f"The {drawn} is drawn"
+    if UNDRAWN:
+        verb = "is" if len(UNDRAWN) == 1 else "are"
+        text += f" and the {listed([BLOCK_NAMES[name] for name in UNDRAWN])} {verb} not drawn yet"
+    return text + "."
+
+
 def introduction():
     return ["geode-vref is a 1.200 V microwatt Brokaw bandgap voltage reference, hard IP for the always-on "
-            "domain of a power-management chip on IHP SG13G2, with a drawn core of npn13G2 at a 1:8 ratio and "
-            "an undrawn amplifier, bias and start-up. It drives 10 pF with no DC load from 2.7 to 3.6 V over "
+            "domain of a power-management chip on IHP SG13G2, with a core of npn13G2 at a 1:8 ratio. "
+            + layout_state() + " It drives 10 pF with no DC load from 2.7 to 3.6 V over "
             "-40 to 85 C, has a low-power mode for sleep and a fast mode for when the regulators switch, and "
             "four trim pins set its PTAT term in 16 steps.", "",
             "The IP holds no logic. LP and TRIM[3:0] are static VDD-level CMOS inputs that the chip's own level "
