@@ -1,6 +1,6 @@
 # geode-vref: the reference at typical by default, one bench with make bench, everything with make test.
 PYTHON ?= python3
-BENCHES := dc trim noise iq psrr startup loop function line core model
+BENCHES := dc trim noise iq psrr startup startup_load loop function line core model
 BENCH ?= dc
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -23,5 +23,7 @@ BTRIM0 T0S 0 V = v(SUP)*{b0}
 RTRIM0 T0S TRIM0 1k
 
 * REFERENCE
+* The pin table allows up to 10 pF on VREF and no DC load; the start-up load bench moves cload.
+.param cload=10p
 XDUT VDD 0 VREF LP TRIM3 TRIM2 TRIM1 TRIM0 vref
-CLOAD VREF 0 10p
+CLOAD VREF 0 {cload}

@@ -2,8 +2,10 @@
 
 * KICK is the gate and drain of the diode xn1. It sits at 0 V in the
 * zero-current state, and the start-up cell senses and lifts it there.
-* The sinks mirror xn5, which copies the xn2 branch, because a kick into
-* KICK inflates the xn1 branch many times but xn2 only logarithmically.
+* Seven eighths of each sink mirror xn5, which copies the xn2 branch,
+* because a kick into KICK inflates the xn1 branch many times but xn2
+* only logarithmically; the last eighth mirrors xn1, so that the kick
+* brings IBT and IBO down before the start-up lets go.
 * Junction areas and perimeters are left at zero so that the kit
 * subcircuit computes them from w and ng.
 
@@ -30,8 +32,14 @@ xcvx VX VY cap_cmim w=30u l=30u                 ; 1.35 pF, holds VX-VY through a
 * IBT AND IBO SINKS
 * The amplifier switches its own units with the mode, so both sinks carry 100 nA in either mode and
 * LP goes no further than the port.
-xt IBT NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2   ; two fingers of xn5
-xo IBO NB VSS VSS sg13_hv_nmos w=16u l=4u ng=2
+* An eighth of each sink mirrors xn1 on KICK, which the start-up's kick inflates many times while
+* the bias is still off, so IBT and IBO reach their level during the kick. The amplifier is thus
+* biased before RUN can end the kicks, which needs VCAS and so PG, and with PG down NB holds the
+* sinks. Running, xn1 and xn5 carry the same current, so the split leaves 100 nA.
+xt IBT NB VSS VSS sg13_hv_nmos w=14u l=4u ng=2    ; seven eighths of two xn5 fingers
+xtk IBT KICK VSS VSS sg13_hv_nmos w=2u l=4u ng=1  ; a quarter of xn1: 12.5 nA running, a quarter of the 0.2 to 0.7 uA kick
+xo IBO NB VSS VSS sg13_hv_nmos w=14u l=4u ng=2
+xok IBO KICK VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
 * HOLD CAPS
 * pMOS gate capacitance to VDD holds each pMOS gate node to the supply through a step. A larger cap

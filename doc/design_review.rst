@@ -6,8 +6,8 @@ to 8), again after the first landing, with short runs on the landed circuit (fin
 third time for the whole IP drawn and the chopped fast mode (findings 17 to 28). Findings 18 to 21
 concern the chopped fast mode and 22 to 25 the core's rework for the assembly of the whole IP; neither
 is built yet, so they have no row below and stand in ``signoff/pending`` with the top cell.
-The design work added two cases of its own, start-up under amplifier offset (D1) and the stretch
-noise at the fast corner (D2). Each is kept below with the run or test that covers it. Figures of
+The design work added three cases of its own, start-up under amplifier offset (D1), the stretch
+noise at the fast corner (D2) and the start-up's release below 10 pF (D3). Each is kept below with the run or test that covers it. Figures of
 findings 1 to 8 and D1 come from the schematic of the whole reference, and figures of findings 9 to
 16 and D2 say whether they come from the schematic or the extracted core and name their run.
 
@@ -256,3 +256,9 @@ findings 1 to 8 and D1 come from the schematic of the whole reference, and figur
        is 13.8 uVrms (fast mode, fast corner), and the low-power supply current stays 3.89 uA (CI
        run). The note on the stretch noise keeps the ranking and the attempts.
      - noise bench at every corner (``noise_lp`` and the stretch rows).
+   * - D3
+     - Kicks ended before the amplifier's bias ran: below 10 pF fast start-up took 42.2 us and npn VCE
+       reached 1.94 V.
+     - blocking
+     - An eighth of each IBT and IBO sink mirrors KICK.
+     - rows ``startup_load_*`` and ``npn_vce*``.

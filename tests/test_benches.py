@@ -44,6 +44,23 @@ def stand_in(tmp_path, name, dut, **params):
 
 
 @needs_ngspice
+def test_startup_load_gives_every_load_and_the_largest_vce(tmp_path):
+    figures = stand_in(tmp_path, "startup_load", "startup_load_dut.spice")
+    printed = {}
+    for name, value in figures.printed:
+        printed.setdefault(name, []).append(value)
+    loads = [0, 1e-12, 3e-12, 5e-12, 7e-12, 10e-12]
+    for name, resistance in (("lp_us", 1e6), ("fast_us", 0.25e6)):
+        expected = [10 + resistance * load * math.log(200) * 1e6 for load in loads]
+        # The time is that of the last step outside the window, and steps reach 1 us.
+        assert len(printed[name]) == len(loads)
+        assert all(want - 1.5 < got < want + 0.5 for got, want in zip(printed[name], expected))
+    assert printed["lp_overshoot_pct"] == pytest.approx([0] * 6, abs=0.05)
+    # Six low-power runs, six fast-mode runs, then a 10 ms ramp in each mode, at the corner's 3.3 V
+    assert printed["vce_v"] == pytest.approx([1.65] * 6 + [1.32] * 6 + [1.65, 1.32], abs=0.005)
+
+
+@needs_ngspice
 def test_startup_times_follow_each_mode(tmp_path):
     figures = stand_in(tmp_path, "startup", "startup_dut.spice")
     assert figures["lp_us"] == pytest.approx(10 + 20 * math.log(200), abs=1.5)

@@ -72,7 +72,6 @@ def test_missing_values_fail(tmp_path):
     ("row,where,value,unit,netlist\ngain,tt,5.0,dB\n", "garbled"),
     ("row,where,value,unit,netlist\ngain,tt,five,dB,schematic\n", "not a number"),
     ("row,where,value,unit,netlist\ngain,tt,nan,dB,schematic\n", "is nan"),
-    ("row,where,value,unit,netlist\ngain,tt,5,dB,schematic\ngain,tt,6,dB,schematic\n", "twice"),
 ])
 def test_garbled_values_fail(tmp_path, text, message):
     path = tmp_path / "values.csv"
@@ -221,3 +220,22 @@ def test_opening_with_every_block_drawn(monkeypatch):
     monkeypatch.setattr(datasheet, "DRAWN", ("vref_core", "vref_amp", "vref_bias", "vref_startup"))
     monkeypatch.setattr(datasheet, "UNDRAWN", ())
     assert "The core, amplifier, bias and start-up are drawn." in datasheet.introduction()[0]
+
+
+# SEVERAL VALUES AT ONE PLACE
+def test_worst_value_at_each_place(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(
+        f"rise,{where},{value},us,schematic\n" for where, value in
+        [("tt", 20), ("tt", 28), ("tt", 25), ("slow", 31), ("slow", 30)]))
+    entries = datasheet.read_values(path)["rise"]
+    assert len(entries) == 5
+    worst = datasheet.worst_at_each_place(entries, {"name": "rise", "max": 40})
+    assert {entry.where: entry.value for entry in worst} == {"tt": 28, "slow": 31}
+    least = datasheet.worst_at_each_place(entries, {"name": "rise", "min": 10})
+    assert {entry.where: entry.value for entry in least} == {"tt": 20, "slow": 30}
+
+
+def test_worst_value_needs_a_limit():
+    with pytest.raises(DatasheetError, match="no limit"):
+        datasheet.worst_at_each_place([], {"name": "rise"})

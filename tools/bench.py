@@ -26,6 +26,19 @@ class BenchError(RuntimeError):
     pass
 
 
+class Figures(dict):
+    """The figures of one run by name, the last value where a deck prints a name more than once (once
+    for each load, say); printed keeps every value in the order printed."""
+
+    def __init__(self):
+        super().__init__()
+        self.printed = []
+
+    def add(self, name, value):
+        self[name] = value
+        self.printed.append((name, value))
+
+
 def corner(name):
     for entry in tomllib.loads(LIMITS.read_text())["corner"]:
         if entry["name"] == name:
@@ -132,10 +145,10 @@ def command(bench, corner_name="tt", temp=None, vdd=None, folder=None, passives=
     (folder / "command.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise BenchError(f"{bench} at {label} failed: {result.stderr.strip()[-500:]}")
-    figures = {}
+    figures = Figures()
     for line in result.stdout.splitlines():
         if match := FIGURE.match(line):
-            figures[match[1]] = float(match[2])
+            figures.add(match[1], float(match[2]))
     if not figures:
         raise BenchError(f"{bench} at {label} printed no figure")
     return figures
@@ -173,11 +186,11 @@ def run(bench, corner_name="tt", temp=None, vdd=None, mode=None, folder=None, de
     (folder / "run.sp").write_text("\n".join(text) + "\n" + body + f"\n.param vdd={supply}\n.end\n")
 
     log = ngspice(folder, f"{bench} at {label}")
-    figures = {}
+    figures = Figures()
     for line in log.splitlines():
         if match := FIGURE.match(line):
             try:
-                figures[match[1]] = float(match[2])
+                figures.add(match[1], float(match[2]))
             except ValueError:
                 continue
     if not figures:
@@ -211,7 +224,7 @@ def main(argv=None):
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in figures.printed:
         print(f"{name} = {value:.6g}" if options.plain else f"{options.bench}.{name} = {value:.6g}")
     return 0
 

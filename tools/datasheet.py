@@ -55,8 +55,13 @@ LABELS = {
     "iq_fast": "Supply current, fast, 3.3 V, 27 C",
     "psrr_lp": "Supply rejection at 100 Hz, low-power",
     "psrr_fast": "Supply rejection at 100 Hz, fast",
-    "startup_lp": "Start-up to 0.5% from a 10 us ramp, low-power",
-    "startup_fast": "Start-up to 0.5% from a 10 us ramp, fast",
+    "startup_lp": "Start-up to 0.5% from a 10 us ramp, low-power, 10 pF",
+    "startup_fast": "Start-up to 0.5% from a 10 us ramp, fast, 10 pF",
+    "startup_load_lp": "Start-up to 0.5% from a 10 us ramp, low-power, worst over none to 10 pF, with the "
+                       "supply crossings",
+    "startup_load_fast": "Start-up to 0.5% from a 10 us ramp, fast, worst over none to 10 pF, with the supply "
+                         "crossings",
+    "npn_vce": "Largest collector-emitter voltage of the core's npn13G2 over those start-ups and 10 ms ramps",
     "pm_lp": "Phase margin with 10 pF, low-power",
     "pm_fast": "Phase margin with 10 pF, fast",
     "function_tt": "Settled error from 1.200 V at code 8, through fast, low-power, fast",
@@ -64,9 +69,9 @@ LABELS = {
     "model_trim_span": "Trim span over the 16 codes, in % of the PTAT term at code 8",
     "startup_offset_pos": "Start-up with 50 nA into OUTA (4.8 to 10.5 mV at the input), low-power",
     "startup_offset_neg": "Start-up with 50 nA out of OUTA (4.8 to 10.5 mV at the input), low-power",
-    "startup_fast_mismatch": "Start-up to 0.5% from a 10 us ramp, fast, 20 mismatch samples at slow",
-    "startup_overshoot_lp": "Start-up overshoot in % of 1.200 V, low-power",
-    "startup_overshoot_fast": "Start-up overshoot in % of 1.200 V, fast",
+    "startup_fast_mismatch": "Start-up to 0.5% from a 10 us ramp, fast, 10 pF, 20 mismatch samples at slow",
+    "startup_overshoot_lp": "Start-up overshoot in % of 1.200 V, low-power, worst over none to 10 pF",
+    "startup_overshoot_fast": "Start-up overshoot in % of 1.200 V, fast, worst over none to 10 pF",
     "mode_step_mismatch": "VREF deviation on a mode change, 10 mismatch samples at slow and fast",
     "line_dip_mismatch": "VREF deviation on that supply step, 10 mismatch samples at slow and fast",
     "startup_slow_ramp": "Settling after the end of a 10 ms ramp, low-power",
@@ -128,13 +133,30 @@ def read_values(path):
             raise DatasheetError(f"{relative(path)} line {number}: {text!r} is not a number") from None
         if not math.isfinite(value):
             raise DatasheetError(f"{relative(path)} line {number}: {row} at {where} is {text}")
-        entries = rows.setdefault(row, [])
-        if any(entry.where == where for entry in entries):
-            raise DatasheetError(f"{relative(path)} line {number}: {row} at {where} is given twice")
-        entries.append(Value(where, value, unit, netlist))
+        # A bench that prints a figure once for each case of one run (each load on VREF, say) gives a
+        # row several values at one place; worst_at_each_place keeps the one that the row judges worst.
+        rows.setdefault(row, []).append(Value(where, value, unit, netlist))
     if not rows:
         raise DatasheetError(f"{relative(path)} holds no row")
     return rows
+
+
+def worst_at_each_place(entries, spec):
+    """One value a place: where a run gave several, the farthest past the row's limit, or the nearest
+    to it (the greatest under a maximum, the least over a minimum)."""
+    low, high = spec.get("min"), spec.get("max")
+    if low is None and high is None:
+        raise DatasheetError(f"row {spec['name']} has no limit")
+
+    def badness(entry):
+        return max(entry.value - high if high is not None else -math.inf,
+                   low - entry.value if low is not None else -math.inf)
+
+    worst = {}
+    for entry in entries:
+        if entry.where not in worst or badness(entry) > badness(worst[entry.where]):
+            worst[entry.where] = entry
+    return list(worst.values())
 
 
 def place(where):
@@ -317,7 +339,7 @@ def characteristics(config, values, own, limits, skipped=()):
     for specs in groups.values():
         merged = {}
         for spec in specs:
-            for entry in values[spec["name"]]:
+            for entry in worst_at_each_place(values[spec["name"]], spec):
                 known = merged.setdefault(entry.where, entry)
                 if not math.isclose(known.value, entry.value, rel_tol=1e-9):
                     raise DatasheetError(f"rows {', '.join(s['name'] for s in specs)} disagree at {entry.where}")

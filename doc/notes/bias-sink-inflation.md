@@ -10,6 +10,6 @@ At the same time the bias pMOS gates (PG) were dragged up with VDD through their
 
 ## Fix
 
-The sinks now mirror xn5, a diode fed by xp5 from the xn2 branch. A kick into KICK raises that branch only logarithmically (we see at most twice its settled current during start-up), so the amplifier is no longer overdriven while the kick is on. This costs 50 nA at typical.
+The sinks were moved to xn5, a diode fed by xp5 from the xn2 branch. (An eighth of each has since gone back to xn1, so that the kick brings IBT and IBO down before the start-up lets go; see the note on the start-up's release before the amplifier's bias.) A kick into KICK raises that branch only logarithmically (we see at most twice its settled current during start-up), so the amplifier is no longer overdriven while the kick is on. This costs 50 nA at typical.
 
 The core's sense unit has since gained its own cascode on VCAS, so it cannot conduct before VCAS is up. Each change alone clears the failing case. With both, the whole reference starts at every corner and crossing we ran (slowest 39.7 us low-power, 22.8 us fast).
