@@ -2,6 +2,7 @@ import hashlib
 import os
 import re
 import subprocess
+import tempfile
 
 import gdstk
 
@@ -126,10 +127,14 @@ class Kit:
             return self.cells[name]
         path = os.path.join(self.build, name + ".gds")
         if not os.path.exists(path):
-            env = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH)
-            command = [PYTHON_EXE, os.path.join(ROOT, "layout", "devices.py"), path, pcell]
-            command += [f"{name}={value}" for name, value in params.items()]
-            subprocess.run(command, check=True, env=env)
+            # The kit's PCell library writes each module's preprocessed copy to a fixed name in the
+            # temporary folder and removes it after, so two builds at once (the planted faults' copies)
+            # broke each other's; each call gets a folder of its own.
+            with tempfile.TemporaryDirectory(prefix="pcell-") as private:
+                env = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH, TMPDIR=private)
+                command = [PYTHON_EXE, os.path.join(ROOT, "layout", "devices.py"), path, pcell]
+                command += [f"{name}={value}" for name, value in params.items()]
+                subprocess.run(command, check=True, env=env)
         cell = gdstk.read_gds(path).top_level()[0]
         cell.name = name
         self.library.add(cell)

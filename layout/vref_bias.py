@@ -541,13 +541,18 @@ def build(netlist, build_dir):
     # Drawn before the caps, so that their drops make way for the matched row. A substrate tie strip
     # runs under the channel, over the nMOS gates. The sinks' drains rise between the units, away
     # from their gates on NB.
+    # Sinks of another finger (the eighths on KICK and the rest of each sink) follow the row at its
+    # gap, and their drains rise the same way.
     for item in lower_row:
         item.aside(SHIELDED, pitch)
+    for item in lower_rest:
+        if any(net in SHIELDED for net, _, py in item.pins if py < 0):
+            item.aside(SHIELDED, item.x2 - item.x1 + lower_gap)
     finger = max(item.finger for item in lower_row + lower_rest)
     lower_y = -(finger + 2.4)
     groups = [(lower_row, lower_gap, False)]
     if lower_rest:
-        groups.append((lower_rest, 1.0, False))
+        groups.append((lower_rest, lower_gap, False))
     oxide = draw_row(drawing, groups, inner + 2.5, lower_y, channel)
     stripe_y = lower_y + finger + 0.9
 
@@ -588,12 +593,20 @@ def build(netlist, build_dir):
     ring_top = plane[0] - 0.4              # only metal above it, so no device clearance
 
     # The sinks' drains rise between VDD lines from the plane, up to just under their tracks.
-    for item in lower_row:
+    guards = []
+    for item in lower_row + lower_rest:
         x0, y0 = item.origin
         for net, px, _ in item.moved:
             for x in (x0 + px - DROP_PITCH, x0 + px + DROP_PITCH):
                 drawing.stack(x, feed_y, 1, 4)
                 channel.guard(x, feed_y, channel.track_y(net) - 0.3)
+                guards.append(x)
+    # The plane's lower band runs on under the sinks that follow the row, so that their VDD lines
+    # stand on it too.
+    if max(guards) + 0.5 > edges[-1]:
+        drawing.rect(METAL[1], edges[-1] - 0.1, plane[0], max(guards) + 0.5, drain_y - 0.37)
+    if min(guards) - 0.5 < edges[0]:
+        drawing.rect(METAL[1], min(guards) - 0.5, plane[0], edges[0] + 0.1, drain_y - 0.37)
     shared = {"other": [], "gate": [(trunk, trunk)] + [
         (item.origin[0] + item.gates[0][0][0], item.origin[0] + item.gates[-1][1][0])
         for item in upper_row + upper_rest if any(py > 0 for _, _, py in item.local)]}
@@ -654,7 +667,10 @@ def build(netlist, build_dir):
         x += 6.7 + CLEARANCE
 
     # SUBSTRATE RING
-    right_edge = max([well[2], oxide[2], resistor_x2 + CLEARANCE + RING] + [box[2] for box in npn_boxes]) + CLEARANCE
+    # The drains that rise beside the last sink take their VDD lines past its oxide.
+    drops = max(pin[1] for pin in channel.pins) + 0.5
+    right_edge = max([well[2], oxide[2], drops, resistor_x2 + CLEARANCE + RING] +
+                     [box[2] for box in npn_boxes]) + CLEARANCE
     x2 = right_edge + TIE_GAP + RING
     y1 = ring_top - RING
     y2 = upper_top + TIE_GAP + RING

@@ -25,6 +25,8 @@ Attempts, all at the slow corner on the extracted core and amplifier with the bi
 2. A quarter on IBT and an eighth on IBO: overshoot up to 14.8%, and one low-power run with 5 pF stopped with a time step too small at 21 us.
 3. An eighth on each: taken.
 
-With the fix drawn and extracted (`make bench BENCH=startup_load CORNER=... LEAVES=extracted`, start-up schematic), fast-mode start-up takes 20.2 to 21.0 us at tt, 28.3 to 29.2 us at slow, 15.9 to 23.5 us at fast, 23.7 to 24.4 us at slow process and 3.6 V and 18.6 to 18.8 us at fast process and 2.7 V over the six loads; low-power start-up takes at most 54.0 us (slow, 7 pF). The largest VCE is 1.49 V (fast process, 2.7 V, 10 pF), and 1.04 V at the slow corner. The supply-step dip at the slow corner (24.4 mV), the mode step (5.8 and 8.4 mV at slow and fast), the phase margin at slow (67.6 and 70.3 deg) and the supply current at tt (3.86 and 13.4 uA) stay where they were.
+The sinks' eighths have another finger than the nMOS row's units, so they follow the row at its gap, and their drains rise between VDD lines like the other sinks'. The first drawing stood those VDD lines on nothing (the plane's band stopped at the PG drains), so they floated with 4 fF to IBT and IBO each; at the slow corner the supply step's dip on mismatch sample 10 rose from 23.7 to 30.4 mV. The band now runs on under them, and that sample gives 24.8 mV.
+
+With the fix drawn and extracted (`make bench BENCH=startup_load CORNER=... LEAVES=extracted`, start-up schematic), fast-mode start-up takes 20.2 to 21.0 us at tt, 28.3 to 29.2 us at slow, 15.9 to 23.5 us at fast, 23.7 to 24.4 us at slow process and 3.6 V and 18.6 to 18.8 us at fast process and 2.7 V over the six loads; low-power start-up takes at most 54.0 us (slow, 7 pF). The largest VCE is 1.49 V (fast process, 2.7 V, 10 pF), and 1.04 V at the slow corner. The mode step (5.8 and 8.4 mV at slow and fast), the phase margin at slow (67.6 and 70.3 deg) and the supply current at tt (3.86 and 13.4 uA) stay where they were. The supply-step dip at the slow corner, already over its 24 mV, grows from 24.3 to 25.2 mV: the four sinks' added drain and gate capacitance costs 0.5 mV on the schematic (the same devices with their gates on NB give the same), and the drawing 0.4 mV more. Larger hold caps on IBT and IBO, which the kick now discharges, bring the dip to 20.6 mV (xcibt and xcibo one finger more each) and 16.6 mV (both doubled) on the schematic, but they delay IBO, so VCAS comes up further ahead of VREF: the largest VCE at fast process, 2.7 V and 10 pF rises to 1.56 and 1.60 V, and the overshoot at slow to 8.9 and 15.9%. They are not taken; `signoff/pending` holds the dip.
 
 The deck's 10 us ramps run with a truncation tolerance of 1 and its 10 ms ramps with reltol 1e-4: with the startup bench's 7 and 1e-3, one run at slow process and 3.6 V stopped at 2.8 us and the fast-mode 10 ms ramp at the slow corner at 3.3 ms, each with a time step too small on an npn unit of the extracted array.
