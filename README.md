@@ -46,35 +46,37 @@ The figures below come from `signoff run signoff/vref.toml` as `.ci/run` ran it 
 | row | limit | typical | worst, where | status |
 |---|---|---|---|---|
 | box coefficient after trim, -40 to 85 C (tc_trimmed) | at most 60 ppm/C | 7.19 ppm/C, code 7 | 7.98 ppm/C, slow | met |
-| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 8.55 ppm/C, sample 18 | met |
+| box coefficient after trim, 30 mismatch samples (tc_mismatch) | at most 100 ppm/C | | 8.58 ppm/C, sample 28 | met |
 | VREF before trim, code 8, 27 C (vref_untrimmed) | 1.176 to 1.224 V | 1.2057 V | 1.2013 to 1.2131 V over process and supply | met |
 | noise 0.1 to 10 Hz, low-power (noise_lp) | at most 25 uVrms | 9.03 uVrms | 12.9 uVrms, fast | met |
 | noise stretch, low-power and fast | at most 15 uVrms | 9.03 and 9.26 uVrms | 12.9 and 13.8 uVrms, fast | met (stretch) |
-| supply current, low-power (iq_lp) | at most 6 uA | 3.89 uA | | met |
-| supply current, fast (iq_fast) | at most 30 uA | 13.5 uA | | met |
+| supply current, low-power (iq_lp) | at most 6 uA | 3.86 uA | | met |
+| supply current, fast (iq_fast) | at most 30 uA | 13.4 uA | | met |
 | rejection at 100 Hz, low-power and fast (psrr_lp, psrr_fast) | at least 40 dB | 89.5 and 89.0 dB | 86.6 and 85.5 dB, fast | met |
-| start-up to 0.5%, low-power (startup_lp) | at most 400 us | 34.6 us | 72.8 us, slow | met |
-| start-up to 0.5%, fast (startup_fast) | at most 40 us | 27.2 us | 37.5 us, slow | met |
-| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 77.0 and 79.0 deg | 67.8 and 70.0 deg, slow | met |
+| start-up to 0.5%, low-power, 10 pF (startup_lp) | at most 400 us | 25.0 us | 42.4 us, slow | met |
+| start-up to 0.5%, fast, 10 pF (startup_fast) | at most 40 us | 20.9 us | 28.3 us, slow | met |
+| phase margin, low-power and fast (pm_lp, pm_fast) | at least 55 deg | 76.9 and 79.2 deg | 67.6 and 70.3 deg, slow | met |
 | settled error through ramp, fast, low-power, fast (function_tt, function) | at most 2% | 0.48% | 0.77%, slow | met |
 | model against transistors, -40 to 85 C at the chosen code (model) | at most 1.5 mV | 0.24 mV | 0.24 mV, typical (0.13 slow, 0.18 fast) | met |
 | trim span of the fitted model (model_trim_span, our own) | 6 to 11% of the PTAT term | 9.49% | 9.47 to 9.50% | met |
-| start-up with 50 nA into and out of OUTA, 10 ms ramp, dip (our own rows) | at most 400 us | 37.0, 41.2, 0 and 24.8 us | 87.1, 92.0 us, slow; 24.8 us, tt | met |
-| fast-mode start-up, 20 mismatch samples at slow (startup_fast_mismatch, our own) | at most 40 us | | 34.0 to 43.9 us, 3 over | missed, pending |
-| start-up overshoot, low-power and fast (startup_overshoot_lp, _fast, our own) | at most 5% of 1.200 V | 11.9 and 11.8% | 3.9% at fast, 7.5 and 7.8% at slow | missed, pending |
-| mode step (mode_step, our own) | at most 12 mV | 6.5 mV | 8.5 mV, fast | met |
-| mode step, 10 mismatch samples at slow and fast (mode_step_mismatch, our own) | at most 12 mV | | 4.6 to 22.4 mV, 8 of 20 over | missed, pending |
-| supply step 2.7 to 3.6 V and back, 1 us edges (line_dip, line_recover, our own) | at most 24 mV, 20 us | 17.0 mV, 3.9 us | 24.3 mV, 11.0 us, slow | dip missed, pending |
-| supply step, 10 mismatch samples at slow and fast (line_dip_mismatch, our own) | at most 24 mV | | 16.1 to 26.3 mV, 4 of 20 over | missed, pending |
+| start-up with 50 nA into and out of OUTA, 10 ms ramp, dip (our own rows) | at most 400 us | 29.5, 33.5, 0 and 22.5 us | 71.9, 64.2 us, slow; 22.5 us, tt | met |
+| fast-mode start-up, 20 mismatch samples at slow (startup_fast_mismatch, our own) | at most 40 us | | 27.8 to 30.4 us | met |
+| start-up to 0.5% with none, 1, 3, 5, 7 and 10 pF, low-power and fast, with slow and fast process at 2.7 and 3.6 V (startup_load_lp, _fast and their _crossing rows, our own) | at most 400 and 40 us | 29.0 and 21.0 us | 52.8 us (slow, 7 pF) and 29.3 us, slow | met |
+| largest collector-emitter voltage of the core's npn13G2 over those start-ups and two 10 ms ramps (npn_vce, npn_vce_crossing, our own) | at most 1.6 V | 1.19 V | 1.49 V, fast process at 2.7 V, 10 pF | met |
+| start-up overshoot over none to 10 pF, low-power and fast (startup_overshoot_lp, _fast, our own) | at most 5% of 1.200 V | 11.7 and 11.7% (5 pF) | 5.1% at slow, 7.0 and 6.9% at fast | missed, pending |
+| mode step (mode_step, our own) | at most 12 mV | 6.4 mV | 8.4 mV, fast | met |
+| mode step, 10 mismatch samples at slow and fast (mode_step_mismatch, our own) | at most 12 mV | | 4.5 to 22.8 mV, 8 of 20 over | missed, pending |
+| supply step 2.7 to 3.6 V and back, 1 us edges (line_dip, line_recover, our own) | at most 24 mV, 20 us | 17.3 mV, 4.1 us | 25.2 mV, 11.7 us, slow | dip missed, pending |
+| supply step, 10 mismatch samples at slow and fast (line_dip_mismatch, our own) | at most 24 mV | | 16.8 to 28.2 mV, 6 of 19 over; fast sample 4 stops with a time step too small | missed, pending |
 
 Each drawn leaf alone, from its configuration of kind analog in the same run (DRC in the kit's KLayout deck, LVS by Magic and netgen, its row on its extraction with the other leaves as schematics, and our own rule check):
 
 | leaf, configuration | area | row | limit | typical | slow | fast | layout_rules | verdict |
 |---|---|---|---|---|---|---|---|---|
 | vref_core, `signoff/vref_core.toml` | 26,246 um² | core_tc | at most 60 ppm/C | 7.26 | 7.94 | 6.39 | 0 | SIGNOFF PASS |
-| vref_amp, `signoff/vref_amp.toml` | 50,931 um² | amp_pm (fast-mode margin) | at least 55 deg | 82.5 | 73.9 | 92.9 | 0 | SIGNOFF PASS |
-| vref_bias, `signoff/vref_bias.toml` | 8,649 um² | bias_startup (low-power start-up) | at most 400 us | 33.3 | 74.0 | 18.9 | 0 | SIGNOFF PASS |
-| vref_startup, `signoff/vref_startup.toml` | not drawn | startup_fast, on its schematic | at most 40 us | 27.0 | 28.4 | 23.5 | | SIGNOFF OPEN |
+| vref_amp, `signoff/vref_amp.toml` | 50,931 um² | amp_pm (fast-mode margin) | at least 55 deg | 82.8 | 74.2 | 93.2 | 0 | SIGNOFF PASS |
+| vref_bias, `signoff/vref_bias.toml` | 9,349 um² | bias_startup (low-power start-up) | at most 400 us | 23.3 | 38.5 | 19.1 | 0 | SIGNOFF PASS |
+| vref_startup, `signoff/vref_startup.toml` | not drawn | startup_fast, on its schematic | at most 40 us | 20.7 | 29.1 | 22.0 | | SIGNOFF OPEN |
 
 The core's own row is the box coefficient of its pair's balance after trim, with the core fed from the bench. Its layout fault (a centre-site strap drawn one row low) is caught by LVS, and the faults of `signoff/vref.toml` (the flicker fit's three, the trim unit length and the amplifier's Rz length) are all caught in the same run.
 
@@ -113,7 +115,7 @@ The flicker fit and the sizing are Python (numpy, scipy, pytest), in `flicker/`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine. `signoff/vref.toml` (kind models) judges every row of the specification on the whole reference with the drawn core, amplifier and bias extracted at the typical, slow and fast corners and over 30 fixed-seed mismatch samples, with rows of our own for the start-up under mismatch and its overshoot and for the mode and supply steps under mismatch; it checks the committed sizes against a rebuild, and plants the flicker-fit faults and two circuit faults: the eight trim units of bit 3 drawn at twice their length, which the fitted model's trim span must catch, and the strips of the amplifier's nulling resistor typed a tenth of their length, which the loop bench's phase margin must catch on the redrawn amplifier. Each drawn leaf has a configuration of kind analog (`signoff/vref_core.toml`, `signoff/vref_amp.toml`, `signoff/vref_bias.toml`) that runs the kit's DRC and Magic's LVS on it, simulates its extraction in its row's bench of the whole reference, and runs our own rule check; the core's plants the layout fault (a centre-site strap drawn one row low, which LVS catches). `signoff/vref_startup.toml` judges the start-up's row on its schematic until it is drawn. Only a last line of SIGNOFF PASS is signed off. What is not met or not built stands in `signoff/pending` with its figure and reason, which leaves a run at SIGNOFF OPEN, and `make test` prints that list.
+The project needs `signoff`, the sign-off command installed on this machine. `signoff/vref.toml` (kind models) judges every row of the specification on the whole reference with the drawn core, amplifier and bias extracted at the typical, slow and fast corners and over 30 fixed-seed mismatch samples, with rows of our own for the start-up under mismatch, over every load from none to 10 pF on VREF (with slow and fast process at both supply ends) and its overshoot, for the largest collector-emitter voltage of the core's npn13G2 during those start-ups, and for the mode and supply steps under mismatch; it checks the committed sizes against a rebuild, and plants the flicker-fit faults and two circuit faults: the eight trim units of bit 3 drawn at twice their length, which the fitted model's trim span must catch, and the strips of the amplifier's nulling resistor typed a tenth of their length, which the loop bench's phase margin must catch on the redrawn amplifier. Each drawn leaf has a configuration of kind analog (`signoff/vref_core.toml`, `signoff/vref_amp.toml`, `signoff/vref_bias.toml`) that runs the kit's DRC and Magic's LVS on it, simulates its extraction in its row's bench of the whole reference, and runs our own rule check; the core's plants the layout fault (a centre-site strap drawn one row low, which LVS catches). `signoff/vref_startup.toml` judges the start-up's row on its schematic until it is drawn. Only a last line of SIGNOFF PASS is signed off. What is not met or not built stands in `signoff/pending` with its figure and reason, which leaves a run at SIGNOFF OPEN, and `make test` prints that list.
 
 ## Documents
 

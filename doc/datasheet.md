@@ -8,16 +8,14 @@ The IP holds no logic. LP and TRIM[3:0] are static VDD-level CMOS inputs that th
 
 ## Source of the figures
 
-The tables come from `signoff run signoff/vref.toml` (signoff 1.6c, configuration vref, verdict OPEN, report written 2026-12-26 00:37 UTC) and `signoff run signoff/vref_core.toml` (signoff 1.6c, configuration vref_core, verdict PASS, report written 2026-12-26 00:39 UTC). In the first, core, amp and bias are simulated from their extracted layouts and startup as its schematic with estimated wire loads, so its rows say "transistors, core, amp and bias extracted". The second simulates the extracted core alone.
+The tables come from `signoff run signoff/vref.toml` (signoff 1.6c, configuration vref, verdict OPEN, report written 2026-12-26 08:51 UTC) and `signoff run signoff/vref_core.toml` (signoff 1.6c, configuration vref_core, verdict PASS, report written 2026-12-26 08:53 UTC). In the first, core, amp and bias are simulated from their extracted layouts and startup as its schematic with estimated wire loads, so its rows say "transistors, core, amp and bias extracted". The second simulates the extracted core alone.
 
 The verdict is open because these items stand on the pending list:
 
-- startup_fast_mismatch: fast-mode start-up at slow takes 37.5 us nominal and 34.0 to 43.9 us over the 20 samples, 3 over 40 us (core, amplifier and bias extracted, start-up schematic; signoff sim signoff/vref.toml startup --corner slow --samples 20); the amplifier's power-up preset brought the schematic figure from 37.7 to 29.2 us, and the extractions added 8 us; the VREF kick still runs until RUN while the bias comes up
-- startup_overshoot_lp: VREF overshoots by 11.9% of 1.200 V in low-power start-up at tt and 7.5% at slow against 5% (3.9% at fast; core, amplifier and bias extracted); the VREF kick does not end at a VREF level yet
-- startup_overshoot_fast: VREF overshoots by 11.8% in fast-mode start-up at tt and 7.8% at slow against 5% (3.9% at fast, extracted leaves), as for low-power
-- line_dip: the supply step at slow moves VREF by 24.3 mV against 24 mV with all three leaves extracted (22.6 mV with the amplifier and bias as schematics); the amplifier's and the bias's shields took it from 59.8 mV, and what is left of PG's and NB's coupling lies in the devices themselves (note on the bias's coupling)
-- mode_step_mismatch: 10 fixed-seed samples at fast give 4.6 to 22.4 mV, 6 over 12 mV (nominal 8.5 mV); a designed order of the two mode ramps raises the step in either direction (note on the mode step's skew), and slower ramps with larger sources left half the samples over
-- line_dip_mismatch: 10 fixed-seed samples at slow give 21.5 to 26.3 mV, 4 over 24 mV (signoff sim signoff/vref.toml line --corner slow --samples 10, extracted leaves); the nominal figure itself is 24.3 mV
+- startup_overshoot_lp: VREF overshoots by up to 10.4% of 1.200 V in low-power start-up at tt (5 pF), 5.1% at slow and 6.9% at fast, over none to 10 pF against 5% (core, amplifier and bias extracted, start-up schematic; CI run); the VREF kick does not end at a VREF level yet, and the amplifier, biased by the kick's share of IBT and IBO while the core is still off, slews VREF past its level once the OUTB kick lets go (note on the start-up's release before the amplifier's bias)
+- startup_overshoot_fast: VREF overshoots by up to 10.4% in fast-mode start-up at tt (5 pF), 5.1% at slow and 6.8% at fast, over none to 10 pF (extracted leaves, CI run), as for low-power
+- line_dip: the supply step at slow moves VREF by 25.2 mV against 24 mV with all three leaves extracted (23.5 mV with the bias as its schematic); the amplifier's and the bias's shields took it from 59.8 mV, the eighths of the sinks on KICK added 0.5 mV on the schematic and 0.9 mV drawn, and larger hold caps on IBT and IBO, which bring it to 20.6 and 16.6 mV on the schematic, took the start-up's collector-emitter voltage at fast process and 2.7 V to 1.56 and 1.60 V (note on the start-up's release before the amplifier's bias)
+- mode_step_mismatch: 10 fixed-seed samples each at slow and fast give 4.6 to 22.4 mV, 8 of 20 over 12 mV (nominal 6.0 and 8.5 mV; CI run); a designed order of the two mode ramps raises the step in either direction (note on the mode step's skew), and slower ramps with larger sources left half the samples over
 
 ## Pins
 
@@ -45,35 +43,39 @@ Least and greatest are over the corners (and supplies where a row sets them), an
 
 | parameter | least | typical | greatest | unit | limit | source |
 |---|---|---|---|---|---|---|
-| Box coefficient after trim, -40 to 85 C | 6.673 (fast) | 7.19 | 7.983 (slow) | ppm/C | at most 60 | transistors, core, amp and bias extracted |
-| Box coefficient after trim, 30 mismatch samples at typical | 5.738 (tt sample 5) | 7.344 (mean of 30) | 8.552 (tt sample 18) | ppm/C | at most 100 | transistors, core, amp and bias extracted |
+| Box coefficient after trim, -40 to 85 C | 6.664 (fast) | 7.194 | 7.978 (slow) | ppm/C | at most 60 | transistors, core, amp and bias extracted |
+| Box coefficient after trim, 30 mismatch samples at typical | 5.702 (tt sample 5) | 7.338 (mean of 30) | 8.576 (tt sample 28) | ppm/C | at most 100 | transistors, core, amp and bias extracted |
 | VREF before trim, code 8, 27 C, 2.7 to 3.6 V | 1.2013 (fast, 27 C, 3.6 V) | 1.2057 | 1.2131 (slow, 27 C, 2.7 V) | V | 1.176 to 1.224 | transistors, core, amp and bias extracted |
-| Noise 0.1 to 10 Hz, low-power, 10 pF (.noise) | 6.443 (slow) | 9.026 | 12.95 (fast) | uVrms | at most 25; stretch at most 15 | transistors, core, amp and bias extracted |
-| Noise 0.1 to 10 Hz, fast, 10 pF (.noise) | 6.439 (slow) | 9.255 | 13.81 (fast) | uVrms | stretch at most 15 | transistors, core, amp and bias extracted |
-| Supply current, low-power, 3.3 V, 27 C | 3.891 (tt) | 3.891 | 3.891 (tt) | uA | at most 6 | transistors, core, amp and bias extracted |
-| Supply current, fast, 3.3 V, 27 C | 13.53 (tt) | 13.53 | 13.53 (tt) | uA | at most 30 | transistors, core, amp and bias extracted |
-| Supply rejection at 100 Hz, low-power | 86.62 (fast) | 89.47 | 89.47 (tt) | dB | at least 40 | transistors, core, amp and bias extracted |
-| Supply rejection at 100 Hz, fast | 85.52 (fast) | 89.01 | 89.01 (tt) | dB | at least 40 | transistors, core, amp and bias extracted |
-| Start-up to 0.5% from a 10 us ramp, low-power | 20.09 (fast) | 34.64 | 72.8 (slow) | us | at most 400 | transistors, core, amp and bias extracted |
-| Start-up to 0.5% from a 10 us ramp, fast | 25.47 (fast) | 27.17 | 37.5 (slow) | us | at most 40 | transistors, core, amp and bias extracted |
-| Phase margin with 10 pF, low-power | 67.77 (slow) | 77 | 84.94 (fast) | deg | at least 55 | transistors, core, amp and bias extracted |
-| Phase margin with 10 pF, fast | 69.98 (slow) | 78.95 | 89.58 (fast) | deg | at least 55 | transistors, core, amp and bias extracted |
-| Settled error from 1.200 V at code 8, through fast, low-power, fast | 0.03017 (fast) | 0.4774 | 0.7678 (slow) | % | at most 2 | transistors, core, amp and bias extracted |
-| Model against transistors, -40 to 85 C, chosen code | 0.1327 (slow) | 0.241 | 0.241 (tt) | mV | at most 1.5 | model, fitted to the extracted core |
-| Start-up with 50 nA into OUTA (4.8 to 10.5 mV at the input), low-power | 20.72 (fast) | 36.97 | 87.12 (slow) | us | own: at most 400 | transistors, core, amp and bias extracted |
-| Start-up with 50 nA out of OUTA (4.8 to 10.5 mV at the input), low-power | 22.23 (fast) | 41.16 | 92.02 (slow) | us | own: at most 400 | transistors, core, amp and bias extracted |
+| Noise 0.1 to 10 Hz, low-power, 10 pF (.noise) | 6.449 (slow) | 9.031 | 12.95 (fast) | uVrms | at most 25; stretch at most 15 | transistors, core, amp and bias extracted |
+| Noise 0.1 to 10 Hz, fast, 10 pF (.noise) | 6.435 (slow) | 9.248 | 13.8 (fast) | uVrms | stretch at most 15 | transistors, core, amp and bias extracted |
+| Supply current, low-power, 3.3 V, 27 C | 3.857 (tt) | 3.857 | 3.857 (tt) | uA | at most 6 | transistors, core, amp and bias extracted |
+| Supply current, fast, 3.3 V, 27 C | 13.38 (tt) | 13.38 | 13.38 (tt) | uA | at most 30 | transistors, core, amp and bias extracted |
+| Supply rejection at 100 Hz, low-power | 86.63 (fast) | 89.47 | 89.47 (tt) | dB | at least 40 | transistors, core, amp and bias extracted |
+| Supply rejection at 100 Hz, fast | 85.54 (fast) | 89.01 | 89.01 (tt) | dB | at least 40 | transistors, core, amp and bias extracted |
+| Start-up to 0.5% from a 10 us ramp, low-power, 10 pF | 19.82 (fast) | 25.03 | 42.36 (slow) | us | at most 400 | transistors, core, amp and bias extracted |
+| Start-up to 0.5% from a 10 us ramp, fast, 10 pF | 20.88 (tt) | 20.88 | 28.35 (slow) | us | at most 40 | transistors, core, amp and bias extracted |
+| Phase margin with 10 pF, low-power | 67.58 (slow) | 76.88 | 84.84 (fast) | deg | at least 55 | transistors, core, amp and bias extracted |
+| Phase margin with 10 pF, fast | 70.28 (slow) | 79.23 | 89.87 (fast) | deg | at least 55 | transistors, core, amp and bias extracted |
+| Settled error from 1.200 V at code 8, through fast, low-power, fast | 0.03025 (fast) | 0.4775 | 0.7678 (slow) | % | at most 2 | transistors, core, amp and bias extracted |
+| Model against transistors, -40 to 85 C, chosen code | 0.1328 (slow) | 0.2413 | 0.2413 (tt) | mV | at most 1.5 | model, fitted to the extracted core |
+| Start-up with 50 nA into OUTA (4.8 to 10.5 mV at the input), low-power | 18.47 (fast) | 29.48 | 71.91 (slow) | us | own: at most 400 | transistors, core, amp and bias extracted |
+| Start-up with 50 nA out of OUTA (4.8 to 10.5 mV at the input), low-power | 20.1 (fast) | 33.46 | 64.25 (slow) | us | own: at most 400 | transistors, core, amp and bias extracted |
 | Settling after the end of a 10 ms ramp, low-power | 0 (tt) | 0 | 0 (tt) | us | own: at most 400 | transistors, core, amp and bias extracted |
-| Settling after a 50 us dip to 0.5 V, low-power | 14.49 (fast) | 24.84 | 24.84 (tt) | us | own: at most 400 | transistors, core, amp and bias extracted |
-| Start-up to 0.5% from a 10 us ramp, fast, 20 mismatch samples at slow | 33.99 (slow sample 16, only_case 2) | 37.22 (mean of 20) | 43.86 (slow sample 15, only_case 2) | us | own: at most 40 | transistors, core, amp and bias extracted |
-| Start-up overshoot in % of 1.200 V, low-power | 3.942 (fast) | 11.87 | 11.87 (tt) | % | own: at most 5 | transistors, core, amp and bias extracted |
-| Start-up overshoot in % of 1.200 V, fast | 3.906 (fast) | 11.75 | 11.75 (tt) | % | own: at most 5 | transistors, core, amp and bias extracted |
-| VREF deviation on a 2.7 to 3.6 V supply step and back, 1 us edges | 16.48 (fast) | 16.99 | 24.28 (slow) | mV | own: at most 24 | transistors, core, amp and bias extracted |
-| Recovery to 0.5% after that supply step | 3.093 (fast) | 3.938 | 10.97 (slow) | us | own: at most 20 | transistors, core, amp and bias extracted |
-| VREF deviation on a mode change | 6.009 (slow) | 6.523 | 8.455 (fast) | mV | own: at most 12 | transistors, core, amp and bias extracted |
-| VREF deviation on a mode change, 10 mismatch samples at slow and fast | 4.616 (fast sample 4) | 11.89 (mean of 20) | 22.41 (fast sample 7) | mV | own: at most 12 | transistors, core, amp and bias extracted |
-| VREF deviation on that supply step, 10 mismatch samples at slow and fast | 16.07 (fast sample 4) | 20.18 (mean of 20) | 26.29 (slow sample 1) | mV | own: at most 24 | transistors, core, amp and bias extracted |
+| Settling after a 50 us dip to 0.5 V, low-power | 11.31 (slow) | 22.45 | 22.45 (tt) | us | own: at most 400 | transistors, core, amp and bias extracted |
+| Start-up to 0.5% from a 10 us ramp, fast, 10 pF, 20 mismatch samples at slow | 27.77 (slow sample 19, only_case 2) | 28.59 (mean of 20) | 30.41 (slow sample 18, only_case 2) | us | own: at most 40 | transistors, core, amp and bias extracted |
+| Start-up overshoot in % of 1.200 V, low-power, worst over none to 10 pF | 5.105 (slow) | 11.68 | 11.68 (tt) | % | own: at most 5 | transistors, core, amp and bias extracted |
+| Start-up overshoot in % of 1.200 V, fast, worst over none to 10 pF | 5.105 (slow) | 11.74 | 11.74 (tt) | % | own: at most 5 | transistors, core, amp and bias extracted |
+| Start-up to 0.5% from a 10 us ramp, low-power, worst over none to 10 pF, with the supply crossings | 22.72 (fast) | 28.99 | 52.8 (slow) | us | own: at most 400 | transistors, core, amp and bias extracted |
+| Start-up to 0.5% from a 10 us ramp, fast, worst over none to 10 pF, with the supply crossings | 18.78 (fast, 2.7 V) | 21.03 | 29.26 (slow) | us | own: at most 40 | transistors, core, amp and bias extracted |
+| Largest collector-emitter voltage of the core's npn13G2 over those start-ups and 10 ms ramps | 1.0426 (slow) | 1.1866 | 1.4889 (fast, 2.7 V) | V | own: at most 1.6 | transistors, core, amp and bias extracted |
+| VREF deviation on a 2.7 to 3.6 V supply step and back, 1 us edges | 16.95 (fast) | 17.35 | 25.16 (slow) | mV | own: at most 24 | transistors, core, amp and bias extracted |
+| Recovery to 0.5% after that supply step | 3.217 (fast) | 4.064 | 11.68 (slow) | us | own: at most 20 | transistors, core, amp and bias extracted |
+| VREF deviation on a mode change | 5.823 (slow) | 6.381 | 8.395 (fast) | mV | own: at most 12 | transistors, core, amp and bias extracted |
+| VREF deviation on a mode change, 10 mismatch samples at slow and fast | 4.502 (fast sample 4) | 11.81 (mean of 20) | 22.77 (fast sample 7) | mV | own: at most 12 | transistors, core, amp and bias extracted |
 | Trim span over the 16 codes, in % of the PTAT term at code 8 | 9.471 (fast) | 9.493 | 9.498 (slow) | % | own: 6 to 11 | model, fitted to the extracted core |
 | Core alone, box coefficient of the pair's balance after trim | 6.395 (fast) | 7.256 | 7.941 (slow) | ppm/C | at most 60 | core alone, extracted |
+
+The row line_dip_mismatch (own: at most 24 mV) is not measured in this run.
 
 ## Trim
 
@@ -82,21 +84,21 @@ Codes change only R2, so each step moves the PTAT term. The trim bench sweeps al
 | code | VREF at 27 C (V) | box coefficient (ppm/C) |
 |---|---|---|
 | 0 | 1.17820 | 67.56 |
-| 1 | 1.18156 | 57.74 |
-| 2 | 1.18501 | 47.49 |
-| 3 | 1.18837 | 37.78 |
-| 4 | 1.19192 | 27.08 |
+| 1 | 1.18156 | 57.73 |
+| 2 | 1.18501 | 47.48 |
+| 3 | 1.18837 | 37.77 |
+| 4 | 1.19192 | 27.07 |
 | 5 | 1.19528 | 18.28 |
 | 6 | 1.19873 | 10.53 |
 | **7** (chosen) | 1.20209 | 7.19 |
-| 8 | 1.20573 | 13.76 |
-| 9 | 1.20909 | 22.37 |
+| 8 | 1.20573 | 13.77 |
+| 9 | 1.20909 | 22.31 |
 | 10 | 1.21254 | 32.17 |
 | 11 | 1.21590 | 41.44 |
-| 12 | 1.21945 | 51.61 |
-| 13 | 1.22281 | 60.77 |
+| 12 | 1.21945 | 51.62 |
+| 13 | 1.22281 | 60.78 |
 | 14 | 1.22626 | 70.42 |
-| 15 | 1.22962 | 79.48 |
+| 15 | 1.22962 | 79.49 |
 
 The codes span 51.4 mV at 27 C. tt chooses code 7, slow chooses code 4, fast chooses code 8. The 30 mismatch samples choose codes 1 to 12, none of them at an end code.
 
@@ -108,7 +110,7 @@ The drawn core (vref_core, `build/layout/vref_core.gds`) measures 185.05 by 141.
 |---|---|---|---|---|
 | vref_core | 185.05 by 141.83 | 26,246 | 11,182 | 2.35 |
 | vref_amp | 241.87 by 210.57 | 50,931 | 13,499 | 3.77 |
-| vref_bias | 130.24 by 66.41 | 8,649 | 3,291 | 2.63 |
+| vref_bias | 140.77 by 66.41 | 9,349 | 3,291 | 2.84 |
 
 The start-up is not drawn. Its area is an estimate from the devices in its netlist (MOS gate W*L, cap_cmim W*L, resistor W*L over every leg, and the npn13G2 cell) times a placement factor of 2.5, a little over the drawn core's own ratio, for spacing, wells, guard rings and routing. Wire load capacitors are left out.
 
@@ -116,7 +118,7 @@ The start-up is not drawn. Its area is an estimate from the devices in its netli
 |---|---|---|---|---|---|---|
 | vref_startup | 432 | 25 | 0 | 0 | 457 | 1,142 (estimate) |
 
-With the drawn leaves the total is about 0.0870 mm2, over the architecture's aim of 0.05 mm2 (geode-vref architecture, Budgets). The blocks are placed beside the core, and the top-level routing between them is not counted.
+With the drawn leaves the total is about 0.0877 mm2, over the architecture's aim of 0.05 mm2 (geode-vref architecture, Budgets). The blocks are placed beside the core, and the top-level routing between them is not counted.
 
 ## Model
 
@@ -131,30 +133,30 @@ with Tnom of 300.15 K, behind one pole and an output resistance in each mode, an
 |---|---|---|---|---|---|
 | vg0 | V | bandgap at 0 K of VBE1's line | 1.0056 | 1.0041 | 1.0059 |
 | vbe0 | V | VBE1 at 27 C (Q1's 16 units at 0.5 uA) | 0.5736 | 0.5815 | 0.5675 |
-| xti |  | curvature of VBE1 | 1.405 | 1.426 | 1.413 |
+| xti |  | curvature of VBE1 | 1.405 | 1.425 | 1.413 |
 | ratio |  | R2/R1 at code 0 | 4.1604 | 4.1461 | 4.1811 |
 | unit |  | one trim unit of R2, over R1 | 0.02764 | 0.02756 | 0.02771 |
 | divider |  | Ra/Rb | 0.15385 | 0.15385 | 0.15385 |
-| offset | mV | offset at VREF from the amplifier, at 27 C | -0.012 | -0.004 | -0.028 |
-| rout_lp | Ohm | output resistance, low-power | 36.4 | 37.5 | 38.8 |
-| rout_fast | Ohm | output resistance, fast | 8.0 | 6.7 | 10.3 |
+| offset | mV | offset at VREF from the amplifier, at 27 C | -0.011 | -0.004 | -0.026 |
+| rout_lp | Ohm | output resistance, low-power | 37.0 | 38.7 | 39.3 |
+| rout_fast | Ohm | output resistance, fast | 8.1 | 6.8 | 10.4 |
 | pole_lp | kHz | output pole, low-power | 158 | 100 | 316 |
-| pole_fast | kHz | output pole, fast | 1585 | 1259 | 1995 |
-| white_lp | nV/rtHz | white noise, low-power | 658 | 578 | 722 |
+| pole_fast | kHz | output pole, fast | 1585 | 1122 | 1995 |
+| white_lp | nV/rtHz | white noise, low-power | 658 | 579 | 722 |
 | white_fast | nV/rtHz | white noise, fast | 646 | 571 | 704 |
 | flicker_lp | uV/rtHz | flicker noise at 1 Hz, low-power | 4.06 | 2.81 | 5.92 |
-| flicker_fast | uV/rtHz | flicker noise at 1 Hz, fast | 4.16 | 2.80 | 6.32 |
+| flicker_fast | uV/rtHz | flicker noise at 1 Hz, fast | 4.16 | 2.80 | 6.31 |
 | flicker_exp_lp |  | flicker exponent, low-power | 1.084 | 1.072 | 1.096 |
 | flicker_exp_fast |  | flicker exponent, fast | 1.103 | 1.086 | 1.117 |
 | code |  | code that the model chooses | 7 | 4 | 8 |
-| error | mV | largest difference from the transistors, -40 to 85 C | 0.241 | 0.133 | 0.180 |
+| error | mV | largest difference from the transistors, -40 to 85 C | 0.241 | 0.133 | 0.179 |
 
 Records too long for CI come from the model. `make noise-record` takes the model fitted at tt to the extracted core (`build/signoff/vref/spec/model/tt`, code 7), feeds it a seeded record of 300 s whose density is the fitted white and flicker noise, and reads VREF through a first-order high-pass at 0.1 Hz and a fourth-order low-pass at 10 Hz. Peak to peak is the largest over 10 s windows after 10 s of settling. These are model figures, from one record each.
 
 | mode | peak to peak (uV) | rms (uV) | seed | length (s) | source |
 |---|---|---|---|---|---|
-| low-power | 58.0 | 8.8 | 1 | 300 | model |
-| fast | 76.3 | 9.5 | 2 | 300 | model |
+| low-power | 58.1 | 8.8 | 1 | 300 | model |
+| fast | 76.2 | 9.5 | 2 | 300 | model |
 
 ## Notes
 
